@@ -1,4 +1,4 @@
-* dac_fine: steps of 2 % of IC_COPY, sourced at IF for the fast bias input
+* dac_fine: steps of 1.7 % of IC_COPY, sourced at IF for the fast bias input
 .subckt dac_fine IC_COPY F4 F3 F2 F1 F0 IF VDD VSS
 
 * MIRRORS
@@ -44,5 +44,11 @@ XBIT1_2 IC_COPY F1 SUM VSS dac_fine_unit
 
 * BIT 0
 XBIT0_1 IC_COPY F0 SUM VSS dac_fine_unit
+
+* ESTIMATED WIRE LOAD
+* gate lines about 0.4 mm along the unit row, the output about 0.3 mm, at 0.1 fF/um
+cwvn IC_COPY VSS 40f
+cwsum SUM VSS 40f
+cwif IF VSS 30f
 
 .ends dac_fine

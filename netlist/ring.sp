@@ -1,5 +1,9 @@
 * ring: launch stage and six starved stages, one tap each
 .subckt ring EN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VBN VBP VDD VSS
+
+* STAGES
+* Every tap drives four switch gates. The launch stage takes EN on an extra switch beside its
+* output, and its park pull-up adds about 1 fF of drain to TAP0, which every cs_inv matches.
 x0 TAP6 EN TAP0 VBN VBP VDD VSS cs_nand
 x1 TAP0 TAP1 VBN VBP VDD VSS cs_inv
 x2 TAP1 TAP2 VBN VBP VDD VSS cs_inv

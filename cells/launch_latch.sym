@@ -7,12 +7,15 @@ V {}
 S {}
 E {}
 B 4 -80 -10 80 90 {}
-B 5 97.5 7.5 102.5 12.5 {name=VG dir=out}
+B 5 -102.5 7.5 -97.5 12.5 {name=SET dir=in}
+L 4 -100 10 -80 10 {}
+T {SET} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=ARM_N dir=in}
+L 4 -100 30 -80 30 {}
+T {ARM_N} -75 24 0 0 0.15 0.15 {}
+B 5 97.5 7.5 102.5 12.5 {name=QB dir=out}
 L 4 100 10 80 10 {}
-T {VG} 75 4 0 1 0.15 0.15 {}
-B 5 97.5 27.5 102.5 32.5 {name=VC dir=inout}
-L 4 100 30 80 30 {}
-T {VC} 75 24 0 1 0.15 0.15 {}
+T {QB} 75 4 0 1 0.15 0.15 {}
 B 5 97.5 47.5 102.5 52.5 {name=VDD dir=inout}
 L 4 100 50 80 50 {}
 T {VDD} 75 44 0 1 0.15 0.15 {}

@@ -1,0 +1,25 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+B 4 -80 -10 80 70 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VG dir=inout}
+L 4 -100 10 -80 10 {}
+T {VG} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VC dir=inout}
+L 4 -100 30 -80 30 {}
+T {VC} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=CAL_DONE dir=in}
+L 4 -100 50 -80 50 {}
+T {CAL_DONE} -75 44 0 0 0.15 0.15 {}
+B 5 97.5 7.5 102.5 12.5 {name=VDD dir=inout}
+L 4 100 10 80 10 {}
+T {VDD} 75 4 0 1 0.15 0.15 {}
+B 5 97.5 27.5 102.5 32.5 {name=VSS dir=inout}
+L 4 100 30 80 30 {}
+T {VSS} 75 24 0 1 0.15 0.15 {}
+T {@symname} 0 75 0 0 0.2 0.2 {hcenter=true}

@@ -1,0 +1,28 @@
+* launch: matched launch pair, REF sets EN_S and STOP sets EN_F through equal latches and starved stages
+.subckt launch REF STOP ARM_N EN_S EN_F VBN_S VBP_S VBN_F VBP_F VDD VSS
+
+* LATCHES
+* Equal devices on both edges; drawn side by side, common-centroid
+xls REF ARM_N qb_s VDD VSS launch_latch
+xlf STOP ARM_N qb_f VDD VSS launch_latch
+
+* EN STAGES
+* One starved stage on the slow ring's bias for each EN, so the EN edge has a tap's slope at
+* every corner and the launch stage sees the input a ring stage sees
+xes qb_s EN_S VBN_S VBP_S VDD VSS cs_inv
+xef qb_f EN_F VBN_S VBP_S VDD VSS cs_inv
+
+* BIAS BALANCE
+* The same two stages on the fast ring's bias. Each EN edge moves the gate charge of its stage's
+* control devices, and with both stages on the slow bias alone a 900 ps conversion gained 16.6 ps a
+* stage against 15.0 ps free-running at tt. With a copy on each bias both rings take the same kick.
+xbs qb_s en_s_dummy VBN_F VBP_F VDD VSS cs_inv
+xbf qb_f en_f_dummy VBN_F VBP_F VDD VSS cs_inv
+cwbs en_s_dummy VSS 10f
+cwbf en_f_dummy VSS 10f
+
+* ESTIMATED WIRE LOAD
+* EN runs about 100 um to its ring and the logic
+cws EN_S VSS 10f
+cwf EN_F VSS 10f
+.ends
