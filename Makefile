@@ -4,16 +4,15 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-CELL_SOURCES := $(wildcard cells/src/*.txt)
-CELLS := $(patsubst cells/src/%.txt,%,$(CELL_SOURCES))
+CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 CELL_SPICE := $(patsubst %,build/cells/%.spice,$(CELLS))
 
 KIT_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-KIT_CALLERS := $(wildcard netlist/*.sp) build/logic/tdc_logic.spice $(wildcard benches/*.py)
+KIT_CALLERS := $(wildcard netlist/*.sp) build/logic/tdc_logic.spice $(wildcard benches/*.py) $(wildcard benches/*.sp)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells schematics logic setup demo test signoff pytest
+.PHONY: all cells logic setup demo test signoff pytest crossings sweep
 all: cells logic build/kit/sc_hd.spice
 
 # SET-UP
@@ -21,10 +20,10 @@ setup:
 	python3 -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # MAIN JOB
-# One typical-corner run of the converter bench: a short trim, then one code on every tap,
-# a lost STOP and a recovery, on transistors.
+# One typical-corner run of the whole converter on transistors: the trim by binary search on the
+# free-running rings, then one 900 ps conversion.
 demo: setup all
-	signoff sim signoff/chime_ring.toml convert --corner tt
+	signoff sim signoff/chime_ring.toml convert900 --corner tt
 
 # TESTS
 test: setup all
@@ -32,18 +31,19 @@ test: setup all
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pytest
 
+# One whole-converter ngspice takes about 3.2 GB, so the parallel runs are capped by memory as well as cores.
+MEMORY_JOBS := $(shell awk '/MemAvailable/ { n = int($$2 / 3500000); print (n > 0 ? n : 1) }' /proc/meminfo)
+JOBS := $(shell n=$$(nproc); m=$(MEMORY_JOBS); echo $$(( n < m ? n : m )))
+
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@test -n "$(CONFIGS)" || { echo "no signoff configuration under signoff/"; exit 1; }
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 
 pytest:
 	python3 -m pytest -q tests
 
--include mk/logic.mk
-
-# SCHEMATICS
-# The .sch and .sym files are generated from cells/src and committed; this target renews them.
-schematics:
-	cd cells && python3 ../tools/schgen.py $(patsubst cells/%,%,$(CELL_SOURCES))
+include mk/logic.mk
+include mk/layout.mk
 
 # NETLISTS
 cells: $(CELL_SPICE)
@@ -65,3 +65,18 @@ build/kit/sc_hd.spice: $(KIT_CALLERS) tools/kitcells.py
 transfer-plot:
 	@mkdir -p build/doc
 	python3 tools/plot_convert.py build/signoff/chime_ring/spec/convert build/doc/convert_transfer.png
+
+# CROSSINGS
+# The corners of the specification's ranges that CI does not run, for convert, offset and convert900.
+CROSSINGS := ff_cold_low,ff_hot_low,ss_hot_high,ss_hot_low
+
+crossings: all
+	signoff sim signoff/crossings/chime_ring_crossings.toml convert offset convert900 \
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings | tee build/crossings.log
+	python3 tools/record_sim.py build/crossings "make crossings" > doc/crossings.md
+
+# SWEEP
+# Fourteen codes at quarter-LSB steps at tt, for the code widths, DNL and INL.
+sweep: all
+	signoff sim signoff/sweep/chime_ring_sweep.toml sweep --corner tt -j 1 --out build/sweep | tee build/sweep.log
+	python3 tools/record_sim.py build/sweep "make sweep" > doc/sweep.md

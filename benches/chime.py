@@ -1,22 +1,33 @@
-"""Shared pieces of the converter benches: decks, ngspice runs, the short trim and conversions."""
+"""Shared pieces of the converter benches: run folders, the trim, conversions and their measurements."""
 
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = ROOT / "build" / "kit" / "sc_hd.spice"
+import numpy as np
 
-T_REF = 1e9 / 26e6 * 1e-9          # 26 MHz reference period, s
-SLOW_PERIOD = 4.90e-9              # 14 stages of 350 ps
-LSB_TARGET = 15.3e-12
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+KIT_CELLS = ROOT / "build" / "kit" / "sc_hd.spice"
+KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LOGIC_NETLIST = ROOT / "build" / "logic" / "tdc_logic.spice"
+
+T_REF = 1 / 26e6
+STAGE_TARGET = 350e-12
+# LSB target: the middle of 15.3 to 16.5 ps. Below 15.3 ps a 900 ps interval takes 59 or more codes and
+# VALID comes after 30 ns at tt; 16.5 ps is the specification's limit. A fine step is about 1.2 ps.
+LSB_TARGET = 15.9e-12
 STAGES = 14
 CODES = 64
+EDGE = 100e-12
+FIRST_REF = 10e-9
+SAMPLE_BEFORE_REF = 1.5e-9
 
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
+FIGURE = re.compile(r"^(?:[a-z]+[0-9]*\.)?([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
 FAILURE = re.compile(r"(?i)^(error|.*\bfailed!|.*simulation interrupted|.*timestep too small)")
 
 
@@ -27,7 +38,8 @@ class SimulationError(RuntimeError):
 # FIGURES
 
 def read_figures(text):
-    """Every `name = number` line of an ngspice log, the last value of each name."""
+    """Every `name = number` line of an ngspice log, the last value of each name; a plot prefix
+    (const., tran3.) is dropped."""
     figures = {}
     for name, value in FIGURE.findall(text):
         figures[name] = float(value)
@@ -57,26 +69,87 @@ def code_from_levels(levels, vdd):
     return code
 
 
-# TRIM ARITHMETIC
-
-def interpolate_code(x1, y1, x2, y2, target, lowest=0, highest=31):
-    """The code at which a quantity linear in code reaches target, rounded to the nearest code."""
-    if y1 == y2:
-        raise SimulationError("trim runs gave equal results")
-    code = x1 + (target - y1) * (x2 - x1) / (y2 - y1)
-    return int(min(highest, max(lowest, math.floor(code + 0.5))))
+def logic_level(level, vdd, name):
+    if abs(level - vdd / 2) < 0.3 * vdd:
+        raise SimulationError(f"{name} sits at {level:.3f} V, neither 0 nor 1")
+    return level > vdd / 2
 
 
-def fast_ratio_target(slow_period, lsb=LSB_TARGET):
-    """f_fast / f_slow that gives the LSB: T_f = T_s - 14 LSB."""
-    return slow_period / (slow_period - STAGES * lsb)
+# WAVEFORMS
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of one real analysis, by lower-case name."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("latin-1").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3:
+                names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            in_variables = True
+    if "complex" in fields.get("flags", ""):
+        raise SimulationError(f"{path} holds a complex analysis")
+    count = int(fields["no. variables"])
+    points = int(fields["no. points"])
+    if len(names) != count:
+        raise SimulationError(f"{path}: {len(names)} names for {count} variables")
+    values = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if values.size < count * points:
+        raise SimulationError(f"{path} is cut short")
+    table = values[:count * points].reshape(points, count)
+    return {name: table[:, i] for i, name in enumerate(names)}
 
 
-def lsb_free(slow_period, fast_period):
-    return (slow_period - fast_period) / STAGES
+def crossings(time, wave, level, direction=0):
+    """Times at which a wave crosses level, linear between points; direction 1 rising, -1 falling, 0 both."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_after(times, start, end=math.inf):
+    inside = times[(times >= start) & (times < end)]
+    return float(inside[0]) if inside.size else None
+
+
+def last_before(times, start, end):
+    inside = times[(times >= start) & (times < end)]
+    return float(inside[-1]) if inside.size else None
+
+
+def value_at(time, wave, at):
+    return float(np.interp(at, time, wave))
+
+
+def nearest_distance(times, at):
+    """Distance from at to the nearest of times."""
+    if not len(times):
+        return math.inf
+    return float(np.min(np.abs(np.asarray(times) - at)))
 
 
 # TRANSFER
+
+def ideal_code(interval, lsb):
+    """The code that an ideal converter gives: the number of whole LSBs in the interval, within the range."""
+    return int(min(CODES - 1, max(0, math.floor(interval / lsb))))
+
 
 def code_error(expected, measured):
     """Largest abs(code - n); a conversion that gave no code counts as full scale."""
@@ -102,7 +175,7 @@ def lsb_from_transfer(intervals, codes):
 
 
 def first_transition(intervals, codes, level=1):
-    """Interval at which the code first reaches level, interpolated between the last below and first at or above."""
+    """Interval at which the code first reaches level, midway between the last below and first at or above."""
     points = sorted(zip(intervals, codes))
     below = None
     for interval, code in points:
@@ -116,7 +189,41 @@ def first_transition(intervals, codes, level=1):
     raise SimulationError("the code never reached the transition")
 
 
-# DECKS
+def code_widths(codes, step):
+    """Width in LSBs of every code met inside a sweep of equal steps, leaving out the first and last codes,
+    which the sweep cuts; a sweep that reads a lower code after a higher one has missing order and fails."""
+    if any(code is None for code in codes):
+        raise SimulationError("a sweep point gave no code")
+    if any(later < earlier for earlier, later in zip(codes, codes[1:])):
+        raise SimulationError("the sweep's codes are not monotonic")
+    inner = range(codes[0] + 1, codes[-1])
+    if not inner:
+        raise SimulationError("the sweep spans too few codes")
+    return {code: codes.count(code) * step for code in inner}
+
+
+def inl_from_dnl(dnl):
+    """INL at the upper edge of each code, the running sum of DNL, less its end-point line."""
+    order = sorted(dnl)
+    running, total = {}, 0.0
+    for code in order:
+        total += dnl[code]
+        running[code] = total
+    slope = total / len(order)
+    return {code: running[code] - slope * (i + 1) for i, code in enumerate(order)}
+
+
+def stage_gain(slow_edges, fast_edges, first=1):
+    """Mean time that the fast ring gains on the slow ring a stage, from the edges of both rings in order."""
+    count = min(len(slow_edges), len(fast_edges))
+    if count < first + 2:
+        raise SimulationError("too few ring edges for a stage gain")
+    slow = np.asarray(slow_edges[first:count])
+    fast = np.asarray(fast_edges[first:count])
+    return float(((slow[-1] - slow[0]) - (fast[-1] - fast[0])) / (count - 1 - first))
+
+
+# RUNS
 
 def env(name):
     value = os.environ.get(name)
@@ -126,8 +233,9 @@ def env(name):
 
 
 def header():
-    if not KIT_CELLS.exists():
-        raise SimulationError(f"{KIT_CELLS} is missing: run make")
+    for path in (KIT_CELLS, LOGIC_NETLIST):
+        if not path.exists():
+            raise SimulationError(f"{path} is missing: run make")
     return (f".include {env('SIGNOFF_HEADER')}\n"
             f".include {env('SIGNOFF_NETLIST')}\n"
             f".include {KIT_CELLS}\n")
@@ -137,39 +245,24 @@ def netlists(*names):
     return "".join(f".include {ROOT / 'netlist' / name}.sp\n" for name in names)
 
 
-def logic_netlist():
-    path = ROOT / "build" / "logic" / "tdc_logic.spice"
-    if not path.exists():
-        raise SimulationError(f"{path} is missing: run make")
-    return f".include {path}\n"
-
-
-def code_sources(prefix, code, width=5):
-    lines = []
-    for i, bit in enumerate(bits(code, width)):
-        lines.append(f"v{prefix}{i} {prefix}{i}_s 0 {{vdd*{bit}}}\n"
-                     f"r{prefix}{i} {prefix}{i}_s {prefix.upper()}{i} 1k\n")
-    return "".join(lines)
-
-
-def run(deck, name, workdir=None, may_fail=()):
-    """Run a deck in batch mode and return its figures; any other ngspice error fails the bench."""
-    workdir = Path(workdir or env("SIGNOFF_DIR"))
+def run(deck, folder, include, may_fail=()):
+    """Run benches/DECK.sp in its own folder with bench.inc beside it; any ngspice error fails the bench."""
+    workdir = Path(env("SIGNOFF_DIR")) / folder
+    workdir.mkdir(parents=True, exist_ok=True)
     # ngspice reads these before the netlist; without them the kit's subcircuits take
     # minutes to expand in a deck of the whole converter
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    deck_path = workdir / f"{name}.sp"
-    log_path = workdir / f"{name}.log"
-    deck_path.write_text(deck)
+    (workdir / "bench.inc").write_text(include)
+    shutil.copy(BENCHES / f"{deck}.sp", workdir / f"{deck}.sp")
+    log_path = workdir / f"{deck}.log"
     with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
-                              stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
     text = log_path.read_text()
     bad = [line for line in text.splitlines() if FAILURE.match(line.strip())
            and not any(f" {prefix}" in line for prefix in may_fail)]
     if done.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed ({done.returncode}): " + "; ".join(bad[:3]))
-    return read_figures(text)
+        raise SimulationError(f"{folder}: ngspice failed ({done.returncode}): " + "; ".join(bad[:3]))
+    return read_figures(text), workdir
 
 
 def emit(figures):
@@ -179,197 +272,33 @@ def emit(figures):
 
 
 # TRIM
-# Both rings run free from the DACs, as in calibration. Runs at coarse codes 4, 16 and 28 set
-# the coarse code by the slow ring's frequency, between the two runs that bracket the target. Two runs at that code and fine codes 8 and 24
-# set the fine code by the fast-to-slow ratio, which is linear in the fine code at one coarse
-# code, and a last run at the chosen codes gives the free-running LSB. The fine runs share one
-# ngspice process, which picks the code itself, so the circuit is expanded once.
+# benches/trim.sp runs both rings free from the DACs and finds the coarse and then the fine code by
+# successive approximation, as the calibration does; a target outside a DAC fails the bench.
 
-COARSE_POINTS = (16, 4, 28)
-FINE_POINTS = (8, 24)
-TRIM_FINE = 16
-RING_TIME = "36n"
-
-RING_DECK = """\
-* ring trim, {label}
-{header}{netlists}vdd vdd 0 {{vdd}}
-iref iref 0 10u
-rref iref 0 100meg
-{codes}ven en_s 0 pwl(0 0 1n 0 1.1n {{vdd}})
-xen en_s 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-vclr clr_s 0 0
-rclr clr_s clr 1k
-xdc iref c4 c3 c2 c1 c0 ic_s ic_f ic_copy vdd 0 dac_coarse
-xdf ic_copy f4 f3 f2 f1 f0 ic_f vdd 0 dac_fine
-xbs ic_s vbn_s vbp_s vdd 0 bias_gen
-xbf ic_f vbn_f vbp_f vdd 0 bias_gen
-xcore en en clr vbn_s vbp_s vbn_f vbp_f
-+ k6 k5 k4 k3 k2 k1 k0 strobe ts6 ts5 ts4 ts3 ts2 ts1 ts0 clk_s clk_f rest vdd 0 tdc_core
-.control
-set num_threads=1
-save v(xcore.s3) v(xcore.f3) v(vdd)
-let high = @vdd[dc]
-let half = high / 2
-let keep_ts_c = 0
-let keep_tf_c = 0
-let keep_ts_d = 0
-let keep_tf_d = 0
-{runs}.endc
-.end
-"""
-
-RING_RUN = """\
-{alter}tran 50p {time}
-meas tran ts_{tag} trig v(xcore.s3) val=$&half rise=2 targ v(xcore.s3) val=$&half rise=4
-meas tran tf_{tag} trig v(xcore.f3) val=$&half rise=2 targ v(xcore.f3) val=$&half rise=4
-"""
-
-# The fine code is interpolated inside ngspice between runs c and d, rounded and clamped, and
-# set bit by bit for run e. A measure lives in its own run's plot, so runs c and d copy theirs
-# into vectors made before the first run.
-KEEP = """\
-let keep_ts_{tag} = ts_{tag}
-let keep_tf_{tag} = tf_{tag}
-"""
-
-FINE_PICK = """\
-let ratio_c = keep_ts_c / keep_tf_c
-let ratio_d = keep_ts_d / keep_tf_d
-let fine_exact = {fine_c} + ({ratio_target} - ratio_c) * ({fine_d} - {fine_c}) / (ratio_d - ratio_c)
-let fine_code = floor(fine_exact + 0.5)
-if fine_code lt 0
-  let fine_code = 0
-end
-if fine_code gt 31
-  let fine_code = 31
-end
-print fine_code
-let rest = fine_code
-{bits}"""
-
-FINE_BIT = """\
-let bit = rest - 2 * floor(rest / 2)
-let rest = floor(rest / 2)
-if bit gt 0.5
-  alter vf{i} dc=$&high
-else
-  alter vf{i} dc=0
-end
-"""
-
-
-def code_alters(coarse=None, fine=None):
-    """Set the code sources between runs; alter needs no reset, so the circuit is parsed once."""
-    lines = []
-    if coarse is not None:
-        lines += [f"alter vc{i} dc={'$&high' if b else 0}" for i, b in enumerate(bits(coarse, 5))]
-    if fine is not None:
-        lines += [f"alter vf{i} dc={'$&high' if b else 0}" for i, b in enumerate(bits(fine, 5))]
-    return "".join(line + "\n" for line in lines)
-
-
-def ring_deck(runs, label):
-    codes = "".join(f"vc{i} c{i}_s 0 dc 0\nrc{i} c{i}_s c{i} 1k\n"
-                    f"vf{i} f{i}_s 0 dc 0\nrf{i} f{i}_s f{i} 1k\n" for i in range(5))
-    return RING_DECK.format(label=label, header=header(),
-                            netlists=netlists("dac_coarse", "dac_fine", "ring", "tdc_core"),
-                            codes=codes, runs=runs)
-
-
-def ring_run(tag, coarse=None, fine=None):
-    return RING_RUN.format(alter=code_alters(coarse, fine), tag=tag, time=RING_TIME)
-
-
-def periods(figures, tag, laps=2):
-    slow, fast = require(figures, [f"ts_{tag}", f"tf_{tag}"])
-    return slow / laps, fast / laps
-
-
-def choose_coarse(slow_periods, points=COARSE_POINTS):
-    """Coarse code at which the slow ring's frequency reaches the target, taken as linear in
-    code between the two runs that bracket it, or the nearest two outside them."""
-    runs = sorted(zip(points, (1 / period for period in slow_periods)))
-    target = 1 / SLOW_PERIOD
-    pairs = list(zip(runs, runs[1:]))
-    pair = pairs[0] if target < runs[0][1] else pairs[-1]
-    for low, high in pairs:
-        if min(low[1], high[1]) <= target <= max(low[1], high[1]):
-            pair = (low, high)
-            break
-    (code_1, freq_1), (code_2, freq_2) = pair
-    return interpolate_code(code_1, freq_1, code_2, freq_2, target)
-
-
-def choose_fine(ratio_c, ratio_d, points=FINE_POINTS):
-    """Fine code at which the fast-to-slow frequency ratio reaches the LSB target."""
-    return interpolate_code(points[0], ratio_c, points[1], ratio_d, fast_ratio_target(SLOW_PERIOD))
+TRIM_FIGURES = ["coarse_code", "fine_code", "slow_stage_ps", "lsb_free_ps", "lsb_rise_ps", "lsb_fall_ps",
+                "ring_mhz_code16"]
 
 
 def trim():
-    runs = ring_run("a", COARSE_POINTS[0], TRIM_FINE) + ring_run("b", COARSE_POINTS[1]) \
-        + ring_run("h", COARSE_POINTS[2])
-    coarse_runs = run(ring_deck(runs, "coarse"), "trim_coarse")
-    slow_a, fast_a = periods(coarse_runs, "a")
-    coarse = choose_coarse([periods(coarse_runs, tag)[0] for tag in "abh"])
-
-    fine_bits = "".join(FINE_BIT.format(i=i) for i in range(5))
-    runs = (ring_run("c", coarse, FINE_POINTS[0]) + KEEP.format(tag="c")
-            + ring_run("d", None, FINE_POINTS[1]) + KEEP.format(tag="d")
-            + FINE_PICK.format(fine_c=FINE_POINTS[0], fine_d=FINE_POINTS[1],
-                               ratio_target=f"{fast_ratio_target(SLOW_PERIOD):.8f}", bits=fine_bits)
-            + ring_run("e"))
-    fine_runs = run(ring_deck(runs, "fine"), "trim_fine")
-    fine = int(require(fine_runs, ["fine_code"])[0])
-    slow_c, fast_c = periods(fine_runs, "c")
-    slow_d, fast_d = periods(fine_runs, "d")
-    if fine != choose_fine(slow_c / fast_c, slow_d / fast_d):
-        raise SimulationError("ngspice and the bench disagree on the fine code")
-    slow, fast = periods(fine_runs, "e")
-    return {
-        "coarse_code": coarse,
-        "fine_code": fine,
-        "slow_stage_ps": slow / STAGES * 1e12,
-        "lsb_free_ps": lsb_free(slow, fast) * 1e12,
-        "ring_mhz_code16": max(1 / slow_a, 1 / fast_a) / 1e6,
-    }
+    include = (header() + netlists("dac_coarse", "dac_fine", "ring", "arbiter", "tdc_core")
+               + f".csparam stage_target={STAGE_TARGET:.6g}\n.csparam lsb_target={LSB_TARGET:.6g}\n")
+    figures, _ = run("trim", "trim", include)
+    missed, coarse_out, fine_out = require(figures, ["missed", "coarse_out_of_range", "fine_out_of_range"])
+    if missed:
+        raise SimulationError(f"{missed:.0f} ring period measures failed in the trim search")
+    if coarse_out:
+        raise SimulationError("the slow ring's 350 ps target lies outside the coarse DAC "
+                              f"(search ended at code {figures.get('coarse_code', -1):.0f})")
+    if fine_out:
+        raise SimulationError(f"the {LSB_TARGET * 1e12:.1f} ps LSB target lies outside the fine DAC "
+                              f"(search ended at code {figures.get('fine_code', -1):.0f})")
+    values = dict(zip(TRIM_FIGURES, require(figures, TRIM_FIGURES)))
+    values["coarse_code"] = int(values["coarse_code"])
+    values["fine_code"] = int(values["fine_code"])
+    return values
 
 
 # CONVERSIONS
-
-CONVERT_DECK = """\
-* conversions, {label}
-{header}{netlists}{logic}vdd vdd_s 0 {{vdd}}
-rvdd vdd_s vdd 0.5
-iref iref 0 10u
-rref iref 0 100meg
-{codes}vrst rst_s 0 pwl(0 0 {reset_end:.4g} 0 {reset_rise:.4g} {{vdd}})
-rrst rst_s rst_n 200
-vref ref_s 0 {ref_wave}
-rref_in ref_s ref 200
-vstop stop_s 0 {stop_wave}
-rstop_in stop_s stop 200
-xtop vdd 0 iref ref stop rst_n coarse4 coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0
-+ code5 code4 code3 code2 code1 code0 valid overflow chime_ring
-cload_v valid 0 10f
-cload_o overflow 0 10f
-cload_c5 code5 0 10f
-cload_c4 code4 0 10f
-cload_c3 code3 0 10f
-cload_c2 code2 0 10f
-cload_c1 code1 0 10f
-cload_c0 code0 0 10f
-.control
-set num_threads=1
-save v(vdd) i(vdd) v(valid) v(overflow) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(ref)
-tran 50p {stop_time:.4g}
-let half = v(vdd)[0]/2
-{measures}.endc
-.end
-"""
-
-EDGE = 100e-12
-FIRST_REF = 10e-9
-
 
 def ref_times(count):
     return [FIRST_REF + i * T_REF for i in range(count)]
@@ -388,7 +317,7 @@ def clock_wave(count):
 
 
 def stop_wave(intervals):
-    """STOP edges after each REF edge; a negative interval puts STOP ahead of REF."""
+    """STOP edges after each REF edge; None leaves a period without STOP."""
     points = [(0, 0)]
     for start, interval in zip(ref_times(len(intervals)), intervals):
         if interval is None:
@@ -398,46 +327,177 @@ def stop_wave(intervals):
     return pwl(points)
 
 
-def conversion_deck(intervals, coarse, fine, label, extra=""):
-    measures = extra
-    for i, start in enumerate(ref_times(len(intervals))):
-        sample = start + T_REF - 1.5e-9
-        for node in ["valid", "overflow"] + [f"code{b}" for b in range(6)]:
-            measures += f"meas tran {node}_{i} find v({node}) at={sample:.6g}\n"
-        measures += f"meas tran rise_{i} when v(valid)=$&half rise={i + 1}\n"
-    codes = code_sources("coarse", coarse) + code_sources("fine", fine)
-    return CONVERT_DECK.format(
-        label=label, header=header(), netlists=netlists(
-            "dac_coarse", "dac_fine", "ring", "tdc_core", "chime_ring"),
-        logic=logic_netlist(), codes=codes, reset_end=FIRST_REF / 2, reset_rise=FIRST_REF / 2 + EDGE,
-        ref_wave=clock_wave(len(intervals)), stop_wave=stop_wave(intervals),
-        stop_time=FIRST_REF + len(intervals) * T_REF, measures=measures)
+def code_params(prefix, code):
+    return "".join(f".param {prefix}{i}={bit}\n" for i, bit in enumerate(bits(code, 5)))
 
 
-def read_conversions(figures, count, vdd):
-    """Code, overflow and VALID rise time of each conversion; a conversion without VALID gives None."""
-    results = []
-    starts = ref_times(count)
-    for i in range(count):
-        valid, overflow = require(figures, [f"valid_{i}", f"overflow_{i}"])
-        levels = require(figures, [f"code{b}_{i}" for b in range(6)])
-        if valid < vdd / 2:
-            results.append({"code": None, "overflow": None, "valid_ns": None})
+def register_inputs(names=("CODE5", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "OVERFLOW")):
+    """The D nets of the logic's flip-flops that drive the named outputs, from the gate netlist."""
+    library = KIT_LIBRARY.read_text() if KIT_LIBRARY.exists() else KIT_CELLS.read_text()
+    ports = {}
+    for match in re.finditer(r"^\.subckt\s+(sky130_fd_sc_hd__\S+)\s+(.*)$", library, re.M | re.I):
+        ports[match.group(1)] = match.group(2).split()
+    found = {}
+    for line in LOGIC_NETLIST.read_text().replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
             continue
-        rise = figures.get(f"rise_{i}")
-        results.append({
-            "code": code_from_levels(levels, vdd),
-            "overflow": overflow > vdd / 2,
-            "valid_ns": (rise - starts[i]) * 1e9 if rise is not None else None,
-        })
-    return results
+        cell = words[-1]
+        order = ports.get(cell)
+        if not order or "D" not in order or "Q" not in order:
+            continue
+        pins = dict(zip(order, words[1:-1]))
+        if pins.get("Q") in names:
+            found[pins["Q"]] = pins["D"]
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SimulationError("no flip-flop drives " + ", ".join(missing) + " in the gate netlist")
+    return [found[n] for n in names]
 
 
-def convert(intervals, coarse, fine, label, name, extra="", figures_out=None):
-    figures = run(conversion_deck(intervals, coarse, fine, label, extra), name, may_fail=("rise_",))
-    if figures_out is not None:
-        figures_out.update(figures)
-    return read_conversions(figures, len(intervals), float(env("SIGNOFF_VDD")))
+SAVED = (["ref", "stop", "valid", "overflow"] + [f"code{b}" for b in range(6)]
+         + [f"xtop.xcore.s{i}" for i in range(7)] + [f"xtop.xcore.f{i}" for i in range(7)]
+         + [f"xtop.ts{i}" for i in range(7)]
+         + ["xtop.strobe", "xtop.load", "xtop.clr", "xtop.en_s", "xtop.en_f",
+            "xtop.vbn_s", "xtop.vbp_s", "xtop.vbn_f", "xtop.vbp_f", "vdd"])
+
+
+def conversion_include(intervals, coarse, fine, average=None):
+    count = len(intervals)
+    stop_time = FIRST_REF + count * T_REF
+    average = average or (0, stop_time)
+    saves = [f"v({node})" for node in SAVED] + [f"v(xtop.xlogic.{net})" for net in register_inputs()]
+    return (header() + netlists("dac_coarse", "dac_fine", "ring", "arbiter", "tdc_core", "strobe", "launch", "core_side",
+                                "chime_ring")
+            + f".include {LOGIC_NETLIST}\n"
+            + code_params("coarse", coarse) + code_params("fine", fine) + ".param cal_done=1\n"
+            + f"vrst rst_s 0 pwl(0 0 {FIRST_REF / 2:.4g} 0 {FIRST_REF / 2 + EDGE:.4g} {{vdd}})\n"
+            + f"vref ref_s 0 {clock_wave(count)}\n"
+            + f"vstop stop_s 0 {stop_wave(intervals)}\n"
+            + ".save " + " ".join(saves) + " i(vdd)\n"
+            + f".csparam stop_time={stop_time:.6g}\n"
+            + f".csparam average_from={average[0]:.6g}\n.csparam average_to={average[1]:.6g}\n")
+
+
+class Conversions:
+    """Waveforms of a run of consecutive conversions, one a REF period, and what each conversion did."""
+
+    def __init__(self, waves, count, vdd, decode_nets):
+        self.waves = waves
+        self.time = waves["time"]
+        self.count = count
+        self.vdd = vdd
+        self.half = vdd / 2
+        self.starts = ref_times(count)
+        self.decode_nets = decode_nets
+        self.edges = {}
+
+    def wave(self, node):
+        key = f"v({node})".lower()
+        if key not in self.waves:
+            key = node.lower()
+        if key not in self.waves:
+            raise SimulationError(f"{node} was not saved")
+        return self.waves[key]
+
+    def cross(self, node, direction=0):
+        key = (node, direction)
+        if key not in self.edges:
+            self.edges[key] = crossings(self.time, self.wave(node), self.half, direction)
+        return self.edges[key]
+
+    def window(self, i):
+        return self.starts[i], self.starts[i] + T_REF
+
+    def result(self, i):
+        """Code, overflow and VALID of conversion i, read just before the next REF edge."""
+        start, end = self.window(i)
+        at = end - SAMPLE_BEFORE_REF
+        valid = logic_level(value_at(self.time, self.wave("valid"), at), self.vdd, f"VALID of conversion {i}")
+        if not valid:
+            return {"code": None, "overflow": None, "valid_ns": None}
+        overflow = logic_level(value_at(self.time, self.wave("overflow"), at), self.vdd, f"OVERFLOW of {i}")
+        code = code_from_levels([value_at(self.time, self.wave(f"code{b}"), at) for b in range(6)], self.vdd)
+        rise = first_after(self.cross("valid", 1), start, end)
+        return {"code": code, "overflow": overflow, "valid_ns": None if rise is None else (rise - start) * 1e9}
+
+    def results(self):
+        return [self.result(i) for i in range(self.count)]
+
+    def code_lead_ns(self, i):
+        """Time from the last change of CODE or OVERFLOW to the rise of VALID; None if nothing changed."""
+        start, end = self.window(i)
+        rise = first_after(self.cross("valid", 1), start, end)
+        if rise is None:
+            return None
+        changes = [last_before(self.cross(node), start, rise) for node in
+                   [f"code{b}" for b in range(6)] + ["overflow"]]
+        changes = [t for t in changes if t is not None]
+        return (rise - max(changes)) * 1e9 if changes else None
+
+    def strobe_gap_ps(self, i):
+        """Distance from the first STROBE rise of conversion i to the nearest crossing of a slow tap sample,
+        the buffered tap that the capture flops take."""
+        start, end = self.window(i)
+        strobe = first_after(self.cross("xtop.strobe", 1), start, end)
+        if strobe is None:
+            return None
+        return min(nearest_distance(self.cross(f"xtop.ts{k}"), strobe) for k in range(7)) * 1e12
+
+    def decode_margin_ns(self, i):
+        """Time from the last change of a result register's input after STROBE to the rise of LOAD."""
+        start, end = self.window(i)
+        load = first_after(self.cross("xtop.load", 1), start, end)
+        if load is None:
+            raise SimulationError(f"no LOAD in conversion {i}")
+        strobe = first_after(self.cross("xtop.strobe", 1), start, load)
+        after = strobe if strobe is not None else start
+        changes = [last_before(self.cross(f"xtop.xlogic.{net}"), after, load) for net in self.decode_nets]
+        changes = [t for t in changes if t is not None]
+        return (load - max(changes)) * 1e9 if changes else (load - after) * 1e9
+
+    def rearm_margin_ns(self, i):
+        """Time from the end of the re-arm (CLR falling) to the next REF edge."""
+        start, end = self.window(i)
+        clear = last_before(self.cross("xtop.clr", -1), start, end)
+        if clear is None:
+            raise SimulationError(f"no re-arm in conversion {i}")
+        return (end - clear) * 1e9
+
+    def bias_move_mv(self, i, length=30e-9):
+        """Largest move of the four bias nodes during conversion i from their level at its REF edge."""
+        start, _ = self.window(i)
+        inside = (self.time >= start) & (self.time <= start + length)
+        worst = 0.0
+        for node in ("xtop.vbn_s", "xtop.vbp_s", "xtop.vbn_f", "xtop.vbp_f"):
+            wave = self.wave(node)
+            worst = max(worst, float(np.max(np.abs(wave[inside] - value_at(self.time, wave, start)))))
+        return worst * 1e3
+
+    def converting_lsb_ps(self, i):
+        """Time the fast ring gains a stage while it converts, from both rings' tap edges after the launch stage."""
+        start, end = self.window(i)
+        launch_s = first_after(self.cross("xtop.en_s", 1), start, end)
+        launch_f = first_after(self.cross("xtop.en_f", 1), start, end)
+        if launch_s is None or launch_f is None:
+            raise SimulationError(f"conversion {i} launched no ring")
+        fire = first_after(self.cross("xtop.strobe", 1), launch_f, end) or end
+        slow, fast = [], []
+        for k in range(STAGES * 6):
+            tap = k % 7
+            slow_t = first_after(self.cross(f"xtop.xcore.s{tap}"), slow[-1] if slow else launch_s, fire)
+            fast_t = first_after(self.cross(f"xtop.xcore.f{tap}"), fast[-1] if fast else launch_f, fire)
+            if slow_t is None or fast_t is None:
+                break
+            slow.append(slow_t)
+            fast.append(fast_t)
+        return stage_gain(slow, fast) * 1e12
+
+
+def convert(intervals, coarse, fine, folder, average=None):
+    figures, workdir = run("converter", folder, conversion_include(intervals, coarse, fine, average))
+    waves = read_raw(workdir / "conversions.raw")
+    return Conversions(waves, len(intervals), float(env("SIGNOFF_VDD")), register_inputs()), figures
 
 
 def main_guard(main):

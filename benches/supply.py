@@ -10,13 +10,13 @@ CONVERSIONS = 4
 def main():
     trimmed = chime.trim()
     starts = chime.ref_times(CONVERSIONS)
-    window = f"meas tran idd avg i(vdd) from={starts[1]:.6g} to={starts[-1] + chime.T_REF:.6g}\n"
-    figures = {}
-    results = chime.convert([INTERVAL] * CONVERSIONS, trimmed["coarse_code"], trimmed["fine_code"],
-                            "mid-scale at 26 MHz", "supply", extra=window, figures_out=figures)
+    window = (starts[1], starts[-1] + chime.T_REF)
+    run, figures = chime.convert([INTERVAL] * CONVERSIONS, trimmed["coarse_code"], trimmed["fine_code"],
+                                 "supply", average=window)
+    results = run.results()
     if any(r["code"] is None for r in results):
         raise chime.SimulationError("a mid-scale conversion gave no VALID")
-    (idd,) = chime.require(figures, ["idd"])
+    (idd,) = chime.require(figures, ["idd_avg"])
     out = dict(trimmed)
     # i(vdd) of the bench source is negative while it delivers current
     out["idd_avg_ua"] = -idd * 1e6

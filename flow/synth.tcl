@@ -30,6 +30,11 @@ opt_clean -purge
 # PORT BUFFERS
 # An output that is a copy of another net gets a buffer, so every net of the SPICE netlist has exactly one name.
 insbuf -buf sky130_fd_sc_hd__buf_1 A X
+
+# CAPTURE FLOPS
+# The only flops without a reset are the capture flops on STROBE, which start the decode. The strong
+# version drives their fanout in half the time for the same clock pin load.
+chtype -map sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfxtp_4
 check -assert
 stat -liberty $liberty
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Plot the convert bench's codes against interval at each corner from a signoff run's folders."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -10,13 +9,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CODES = [1, 9, 17, 25, 33, 41, 56]
-
-
-def figures(path):
-    text = Path(path).read_text()
-    return {m.group(1): float(m.group(2))
-            for m in re.finditer(r"^([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from chime import read_figures  # noqa: E402
+from convert import TESTS  # noqa: E402
 
 
 def main(run_folder, output):
@@ -25,13 +20,13 @@ def main(run_folder, output):
         log = Path(run_folder) / corner / "command.log"
         if not log.exists():
             raise SystemExit(f"{log} is missing")
-        values = figures(log)
+        values = read_figures(log.read_text())
         lsb = values["lsb_free_ps"]
-        intervals = [(n + 0.5) * lsb for n in CODES]
-        codes = [values[f"code_at_{n}"] for n in CODES]
+        intervals = [n * lsb for n in TESTS]
+        codes = [values[f"code_at_{n:g}".replace(".", "p")] for n in TESTS]
         ax.plot(intervals, codes, marker, label=f"{corner}, LSB {lsb:.1f} ps", alpha=0.8)
-    ideal = [(n + 0.5) * 15.3 for n in range(64)]
-    ax.plot(ideal, range(64), "-", color="grey", linewidth=0.8, label="15.3 ps ideal")
+    ax.step([n * 15.3 for n in range(65)], list(range(64)) + [63], where="post", color="grey",
+            linewidth=0.8, label="15.3 ps ideal")
     ax.set_xlabel("interval (ps)")
     ax.set_ylabel("code")
     ax.set_title("convert bench, schematic")
