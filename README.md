@@ -3,66 +3,83 @@
 chime-ring is a self-calibrating Vernier ring time-to-digital converter on SKY130, the phase
 detector of an all-digital PLL in a 2.4 GHz radio. It converts the interval from a rising edge
 of the 26 MHz reference (REF, START) to the next DCO edge (STOP) into a 6-bit code with a
-15.3 ps LSB over 64 codes. Two gated rings of seven distributed-switch current-starved
-inverters run at 350 ps (slow) and one LSB less (fast) a stage, and an arbiter at each tap
-pair reports where the STOP edge catches up.
+15.9 ps LSB (the trim's target, within the specification's 15 +/- 1.5 ps) over 64 codes. Two
+gated rings of seven distributed-switch current-starved inverters run at 350 ps (slow) and one
+LSB less (fast) a stage, and an arbiter at each tap pair reports where the STOP edge catches up.
 
 ```
-IREF 10 uA -> dac_coarse --IC_S-------------> bias_gen slow --VBN_S, VBP_S--> ring slow --TAP[6:0]--+
-                 |   \------IC_F--+---------> bias_gen fast --VBN_F, VBP_F--> ring fast --TAP[6:0]--+-> arbiter x7 -> CATCH[6:0]
-                 \--IC_COPY-> dac_fine --IF--/                                                       |
-REF  -> buffer -> launch flip-flop -> EN_S                       CATCH -> strobe (3 starved stages) -> STROBE
-STOP -> buffer -> launch flip-flop -> EN_F      STROBE, CATCH, slow taps -> tdc_logic -> CODE[5:0], VALID, OVERFLOW
-                                                FIRE -> 6 delay cells -> LOAD;  PARK, rings at rest -> CLR (re-arm)
+IREF 10 uA -> dac_coarse --IC_S-------------> bias_gen slow --VBN_S, VBP_S--> ring slow --S[6:0]--+
+                 |   \------IC_F--+---------> bias_gen fast --VBN_F, VBP_F--> ring fast --F[6:0]--+-> arbiter x7 -> CATCH[6:0]
+                 \--IC_COPY-> dac_fine --IF--/
+REF  -> launch pair -> EN_S      CATCH enables the next suitable slow tap sample edge -> STROBE
+STOP -> launch pair -> EN_F      STROBE, CATCH, tap samples -> tdc_logic -> CODE[5:0], VALID, OVERFLOW
+                                 FIRE -> 12 delay cells -> LOAD -> 4 more -> LOAD_LATE (VALID); rings parked -> CLR
 ```
 
 The datasheet (doc/datasheet.md) gives the ports, the output timing and the operation, and
-doc/design_review.rst keeps the review of the plan with the run that covers each finding.
+doc/design_review.rst keeps the reviews of the plan and of the first cut with the run or row
+that covers each finding. Design failures met on the way are in doc/failures/.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with junction areas and estimated
-wire loads, hand-written SPICE above them, the logic as kit cells) in ngspice, from the
-`signoff run signoff/chime_ring.toml` run of this revision. No layout is drawn yet, so no
-figure is from an extracted netlist, and no figure comes from a model.
+Every figure below is from the schematic (xschem leaf cells with the kit's junction
+expressions and estimated wire loads, hand-written SPICE above them, the logic as kit cells)
+in ngspice, from `.ci/run` on a clean clone of commit bdeef00 (`signoff run -j 6
+signoff/chime_ring.toml`), whose circuits and benches this revision keeps. A first-cut layout of
+the core exists (`make layout`, DRC clean, LVS match) but is not simulated, so the extracted
+column is empty, and no figure comes from a model. Sigma rows are over fixed mismatch seeds (40
+for stage_pair, 20 for bias_mc, 10 for launch).
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| convert: code error, one code on each tap, a lost STOP and a recovery | at most 1 LSB | 1 | 2 | 1 | met at tt (convert_tt), missed at ss (convert_corners) |
-| convert: LSB from the transfer (free-running) | 13.5 to 16.5 ps after calibration | 15.09 (14.97) | 16.40 (16.04) | 15.90 (15.94) | calibrated row not built |
-| offset: zero-interval offset, untrimmed | -1 to 1 LSB | -0.875 | -0.625 | -0.875 | met |
-| convert900: VALID after START | at most 30 ns | 26.77 | 27.39 | 24.89 | met |
-| convert900: code error at 900 ps | at most 1 LSB | 0.10 | 0.12 | 0.54 | met |
-| supply: average current, 26 MHz at mid-scale | at most 600 uA | 720 | | | missed |
-| stage_pair: sigma of slow minus fast, rising, 40 seeds, one bias | at most 4 ps | 2.99 | 2.50 | 2.17 | met on the schematic, the row asks the extracted core |
-| stage_pair: sigma of slow minus fast, falling, 40 seeds, one bias | at most 4 ps | 2.56 | 2.93 | 2.51 | met on the schematic, the row asks the extracted core |
-| stage_pair: sigma with the fast stage behind its own replica, rising | (project figure) | 15.5 | 17.8 | 12.3 | open, see the pending list |
-| logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | met |
-| ring frequency at coarse code 16 (trim) | at most 300 MHz | 237 | 234 | 212 | project figure |
-| arbiter: CATCH low at rest after CLR | pass | pass | pass | pass | met |
-| arbiter: offset (strobe delay in stages) | | -1.33 ps (3.53) | -1.64 ps (3.67) | -1.02 ps (3.25) | project figures |
-| stage_ss: delay tracking of current, codes 4 to 28 | at least 0.5 | | 0.41 | | missed |
-| dac: IC_F over IC_S less one at code 16 | within 0.3 % | 0.00 | 0.00 | 0.00 | met |
-| dac: fine step | 0.4 to 0.6 % of IC_S | 0.50 | 0.48 | 0.52 | met |
+| Row | Limit | tt | ss | ff | Extracted | Status |
+|---|---|---|---|---|---|---|
+| convert_tt, convert_corners: code error, 7 taps near code edges, probes, overflow, lost STOP | at most 1 LSB | 1 | 1 | 1 | | met |
+| zero_offset: untrimmed offset | -1 to 1 LSB | -0.625 | -0.375 | -0.375 | | met |
+| offset_systematic (project) | -0.3 to 0.3 LSB | -0.625 | -0.375 | -0.375 | | missed (pending) |
+| conversion_time: VALID after START, 900 ps | at most 30 ns | 28.85 | 29.09 | 27.26 | | met |
+| conversion_900_code: code error at 900 ps | at most 1 LSB | 0.01 | 0.20 | 0.35 | | met |
+| supply_current: 26 MHz conversions at mid-scale | at most 600 uA | 596.6 | | | | met, 0.6 % margin |
+| stage_sigma_rise, stage_sigma_fall: slow minus fast, one bias, 40 seeds | at most 4 ps | | 2.99, 3.71 | | | met; 2.12 to 2.99 and 3.04 to 3.71 over the corners |
+| probe_history: probe code spread | 0 codes | 1 | 0 | 2 | | missed (pending) |
+| converting_lsb: stage gain while converting against free-running | within 1 % | -0.24 | -0.96 | +0.14 | | met |
+| capture_margin: STROBE to the nearest tap-sample crossing | at least 60 ps | 69 | 8 | 151 | | missed at ss (pending) |
+| code_lead: CODE settled before VALID | at least 1 ns | 1.52 | 1.15 | 1.08 | | met |
+| decode_margin: result inputs settled before LOAD | at least 2 ns | 3.96 | 2.40 | 2.80 | | met |
+| rearm_margin: re-arm done before the next REF | at least 4 ns | 4.62 | 4.77 | 6.95 | | met |
+| ring_clock: faster ring at coarse code 16 | at most 300 MHz | 247 | 271 | 216 | | met |
+| lsb_edges (stretch): rising less falling LSB | at most 1.5 ps | 1.29 | 2.09 | 1.32 | | stretch, missed at ss |
+| stage_tracking: delay against current, codes 4 to 28 | at least 0.5 | | 0.54 | | | met |
+| dac_compliance: IC_S, IC_F at codes 0, 16, 31 | within 1 % | 0.17 | 0.07 | 0.46 | | met |
+| coarse_settle, fine_settle (counts, beats, 8 T_ref after the step) | 3, 0.2 | 0.52, 0.11 | 1.87, 0.05 | 0.43, 0.21 | | fine_settle missed at ff (pending) |
+| dac_startup: IREF on to a settled DAC | at most 5 us | 3.13 | 2.80 | 3.30 | | met |
+| lsb_spread, fine_range (bias_mc, 20 seeds) | 2 ps, codes 3 to 28 | 1.00 | 1.40 | | | met; fine codes 8 to 17 |
+| launch_offset (launch bench) | -0.3 to 0.3 LSB | -0.41 | -0.41 | -0.43 | | missed (pending), met before at -0.25 |
+| launch_en_skew, launch_offset_sigma (10 seeds, tt) | 2 ps, 0.25 LSB | 1.51, 0.21 | | | | met |
+| strobe_placement (strobe bench, raw taps) | at least 60 ps | 47 | 9 | 63 | | missed (pending) |
+| history bench: probe spread, lap-1 and lap-2 LSB error | 0.1 LSB, 1 %, 1 % | 0.13, 3.5, 1.7 | 0.22, 1.2, 2.1 | 0.19, 4.8, 1.6 | | missed (pending) |
+| arbiter_rest | pass | pass | pass | pass | | met |
 
-The trim picked coarse and fine codes 10 and 16 at tt, 0 and 18 at ss and 17 and 14 at ff.
-The trimmed slow stage is 342 ps at tt, 367 ps at ss (the coarse DAC at code 0) and 350 ps at
-ff.
+The trim picked coarse and fine codes 6 and 12 at tt, 1 and 11 at ss and 13 and 11 at ff, for
+a slow stage of 353.6, 353.8 and 350.7 ps and a free-running LSB of 16.37, 15.73 and 15.89 ps.
 
-The pending list (signoff/pending) holds every row that is not met or not built, with its
-reason.
+Every row of the specification that an earlier revision met is met here, on the schematic.
+Two project rows that an earlier revision met, launch_offset and fine_settle, are missed and
+stand on the pending list with their reasons: the sizes that brought stage_sigma_fall at ss
+and supply_current back within their limits at once lowered the stage current (doc/failures,
+stage notes, "Stage sigma against supply current"). The pending list (signoff/pending) holds
+every row that is not met or not built, with its reason, and every part of the specification
+not built yet.
 
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine of the project's kind (ngspice, xschem, Yosys,
 Icarus and the sky130A kit under PDK_ROOT, as that machine provides them):
 
-    make demo     # installs the Python packages, builds netlists and logic, runs the converter at tt and prints its codes
+    make demo     # installs the Python packages, builds netlists and logic, runs a 900 ps conversion at tt and prints its code
     make test     # the same build, then the logic bench, signoff run on every configuration and pytest
 
-`make demo` runs the convert bench at the typical corner: a short trim of the DACs, then one
-conversion with its catch on each of the seven taps, a conversion with no STOP and one after
-it, all on transistors, and prints the codes it read.
+`make demo` runs the convert900 bench at the typical corner on transistors: the trim by
+successive approximation on the free-running rings, then one 900 ps conversion, and prints its
+code and the time from START to VALID.
 
 ## Sign-off
 
@@ -75,18 +92,28 @@ verdict is SIGNOFF OPEN.
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells; `cells/src` holds each cell's device list, from which tools/schgen.py writes the .sch and .sym files |
+| cells/ | xschem leaf cells, drawn by hand; they are the sources |
 | netlist/ | hand-written SPICE above the leaves: ring, tdc_core, dac_coarse, dac_fine, chime_ring |
 | rtl/, tb/ | the conversion logic in SystemVerilog and its self-checking Icarus bench |
 | flow/ | Yosys synthesis to sky130_fd_sc_hd |
+| layout/ | the Magic script of the core (first cut); `make layout`, `layout-drc`, `layout-lvs`, `layout-ext` and `layout-png` (mk/layout.mk) build and check it outside `make test` |
 | benches/ | ngspice decks and the command benches with their shared Python (benches/chime.py) |
-| signoff/ | the configuration, the locked limits copy and the pending list |
+| signoff/ | the configuration, the locked limits copy and the pending list; signoff/crossings and signoff/sweep hold the configurations of `make crossings` and `make sweep`, which are not run in CI |
 | tests/ | pytest cases of the bench measurements; planted faults in tests/faults |
 | doc/ | datasheet, design review and design failure notes |
 
 ## CI
 
 `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest from PyPI) and runs
-`make test`. On a clean clone with no HOME, on this project's 8-core machine, CI took 1192 s,
-of which the sign-off spec check took 1162 s, and ended in SIGNOFF OPEN with 21 pytest
-cases passed. A machine with 2 cores needs about four times as long for the spec check.
+`make test`. `make signoff` runs as many parallel jobs as both the cores and the memory allow
+(one whole-converter ngspice takes about 3.2 GB), six on this project's 8-core, 24 GB machine.
+
+`.ci/run` on a clean clone of commit bdeef00 took 52.8 minutes of wall time and 303 minutes of CPU
+time (user) on the 8-core machine, and ended in SIGNOFF FAIL on launch_offset, fine_settle and a
+pending row that no longer failed (launch_offset_sigma); the pending list now holds the first two
+and drops the third. `.ci/run` on a clean clone of commit 053afba (the same circuits and benches,
+with that pending list) took 42.2 minutes of wall time and 242 minutes of CPU time (user), passed
+the logic bench and the 27 pytest cases, and ended in SIGNOFF OPEN with every failure on the
+pending list. The CPU time is over the 200-minute budget: the convert bench (twelve conversions
+and a trim at each corner), bias_mc (40 samples) and offset take most of it, and a 2-core machine
+would need about 2 hours.

@@ -49,3 +49,29 @@ and relaxed over about 50 ns through the 5 kohm filter resistor. Each conversion
 from a different VBP, and four mid-scale conversions at 26 MHz read 31, 29, 29 and 30. The
 resistor is now 0.45 kohm and each bias node has 8 pF of MIM, and the same conversions read
 31, 31 and 31. FIRE also parks the rings now, as soon as the capture is held.
+
+## Trim that extrapolated past the DAC
+The converter benches chose the coarse code from ring runs at codes 4, 16 and 28 and took the
+code between the two runs that bracketed the slow ring's target. At ss the target lay near
+code 2.3, outside every pair, so the trim extrapolated the 4-to-16 chord and clamped at code 0,
+which left a 367 ps stage and a 2 LSB miss in convert at ss (signoff run of the first cut,
+schematic). The trim is now a successive approximation on the free-running rings, as the
+calibration will be: a bit is kept while the slow ring is still slower than its target, the
+codes c and c + 1 on either side of it are compared and the nearer kept, and a target beyond
+either end of a DAC stops the bench with a message that names the DAC.
+
+## Conversions only at code centres
+convert put every interval at the centre of a code, where an offset of up to half an LSB still
+reads the right code, so neither the transfer between centres nor the history of the rings was
+seen. Its intervals now sit 0.2 and 0.8 LSB into their codes on every tap, and a probe interval
+at the centre of code 30 is converted after reset, after each of them, after an overflow and
+after a lost STOP.
+
+## Trim that ran on a false operating point
+At ss the trim's run at coarse code 7 gave a slow ring with a 12 ns period while codes 6 and 8
+gave 5.0 and 4.8 ns, and the search stopped on a failed measure. The operating point had put
+the DAC's gate line VG at -463 V: the bench's ideal 10 uA source pulled the IREF pin far below
+ground, where no junction clamped it. A transient from code 6 to code 7 settled at the expected
+bias, so the circuit itself has one state there. The trim and conversion decks now carry the
+pin's junction diode to VSS, as the DAC benches do (convert900 at ss, signoff run of this
+revision before the fix, and a scratch rerun of codes 5 to 15).
