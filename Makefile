@@ -35,8 +35,10 @@ test: setup all
 MEMORY_JOBS := $(shell awk '/MemAvailable/ { n = int($$2 / 3500000); print (n > 0 ? n : 1) }' /proc/meminfo)
 JOBS := $(shell n=$$(nproc); m=$(MEMORY_JOBS); echo $$(( n < m ? n : m )))
 
+# build/trim holds the trim figures that the converter benches share within one run (benches/chime.py)
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration under signoff/"; exit 1; }
+	rm -rf build/trim
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 
 pytest:

@@ -47,7 +47,9 @@ xbs ic_s vbn_s vbp_s vdd 0 bias_gen
 xbf ic_f vbn_f vbp_f vdd 0 bias_gen
 
 * RINGS
-* Both rings run free from 1 ns and each run measures the first full period of tap 3; the coarse
+* Both rings run free from 1 ns and each run measures the first full period of tap 3 (12 ns holds
+* its second rise at the slowest trial, coarse code 1: about 3 ns to the first rise and a 6.6 ns
+* period at ff, the slowest corner at that code; 11 and 15 ns gave the same figures at tt); the coarse
 * search runs the fast ring only where its period is needed.
 ven_s en_s_src 0 pwl(0 0 1n 0 1.1n {vdd})
 ven_f en_f_src 0 pwl(0 0 1n 0 1.1n {vdd * fast_on})
@@ -104,7 +106,7 @@ while step ge 1
     alterparam fast_on=0
   end
   reset
-  tran 50p 15n
+  tran 50p 12n
   meas tran period_s trig v(xcore.s3) val=$&half rise=1 targ v(xcore.s3) val=$&half rise=2
   if trial eq 16
     meas tran period_f trig v(xcore.f3) val=$&half rise=1 targ v(xcore.f3) val=$&half rise=2
@@ -145,7 +147,7 @@ alterparam f2=0
 alterparam f1=1
 alterparam f0=1
 reset
-tran 50p 15n
+tran 50p 12n
 meas tran period_s trig v(xcore.s3) val=$&half rise=1 targ v(xcore.s3) val=$&half rise=2
 meas tran period_f trig v(xcore.f3) val=$&half rise=1 targ v(xcore.f3) val=$&half rise=2
 let lsb_fine3_ps = (period_s - period_f) / 14 * 1e12
@@ -155,7 +157,7 @@ alterparam f2=1
 alterparam f1=0
 alterparam f0=0
 reset
-tran 50p 15n
+tran 50p 12n
 meas tran period_s trig v(xcore.s3) val=$&half rise=1 targ v(xcore.s3) val=$&half rise=2
 meas tran period_f trig v(xcore.f3) val=$&half rise=1 targ v(xcore.f3) val=$&half rise=2
 let lsb_fine28_ps = (period_s - period_f) / 14 * 1e12

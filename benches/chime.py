@@ -1,5 +1,8 @@
 """Shared pieces of the converter benches: run folders, the trim, conversions and their measurements."""
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -15,6 +18,7 @@ BENCHES = ROOT / "benches"
 KIT_CELLS = ROOT / "build" / "kit" / "sc_hd.spice"
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LOGIC_NETLIST = ROOT / "build" / "logic" / "tdc_logic.spice"
+TRIM_CACHE = ROOT / "build" / "trim"
 
 T_REF = 1 / 26e6
 STAGE_TARGET = 350e-12
@@ -279,10 +283,40 @@ TRIM_FIGURES = ["coarse_code", "fine_code", "slow_stage_ps", "lsb_free_ps", "lsb
                 "ring_mhz_code16"]
 
 
+def include_digest(deck, include):
+    """SHA-256 of a deck and of the text it reads: every .include line by its file's content less its
+    comment lines (signoff heads each bench's cell file with the bench's name), so runs in different
+    folders with the same circuit, corner and seed get the same digest."""
+    digest = hashlib.sha256((BENCHES / f"{deck}.sp").read_bytes())
+    for line in include.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            text = Path(words[1]).read_bytes().splitlines()
+            digest.update(b"\n".join(part for part in text if not part.lstrip().startswith(b"*")))
+        else:
+            digest.update(line.encode())
+    return digest.hexdigest()
+
+
 def trim():
+    """The trim's codes and free-running figures. convert, offset, convert900 and supply trim the same
+    circuit at the same corner, so the first of them to get here runs benches/trim.sp and leaves its
+    figures in build/trim under the digest of its inputs; the others wait on the lock and read them.
+    make signoff empties build/trim first, so every signoff run trims afresh at each corner."""
     include = (header() + netlists("dac_coarse", "dac_fine", "ring", "arbiter", "tdc_core")
                + f".csparam stage_target={STAGE_TARGET:.6g}\n.csparam lsb_target={LSB_TARGET:.6g}\n")
-    figures, _ = run("trim", "trim", include)
+    TRIM_CACHE.mkdir(parents=True, exist_ok=True)
+    key = include_digest("trim", include)
+    stored = TRIM_CACHE / f"{key}.json"
+    with open(TRIM_CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            figures = json.loads(stored.read_text())
+            print(f"trim: figures of the same circuit and corner from {figures.pop('run_folder')}",
+                  file=sys.stderr)
+        else:
+            figures, folder = run("trim", "trim", include)
+            stored.write_text(json.dumps(dict(figures, run_folder=str(folder))))
     missed, coarse_out, fine_out = require(figures, ["missed", "coarse_out_of_range", "fine_out_of_range"])
     if missed:
         raise SimulationError(f"{missed:.0f} ring period measures failed in the trim search")

@@ -11,8 +11,8 @@ C {devices/opin.sym} 700 -100 0 0 {name=p3 lab=IF}
 C {devices/iopin.sym} 700 -60 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} 700 -20 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MDIODE
-W=166.67
-L=8
+W=41.67
+L=2
 nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -24,7 +24,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {20.83 unit widths in fingers of the unit width, so a unit is 4.8 % of IC_COPY} 80 100 0 0 0.2 0.2 {}
+T {20.83 unit widths in fingers of the unit width, so a unit is 4.8 % of IC_COPY; L=2 keeps IC_COPY's gate load small (see the unit)} 80 100 0 0 0.2 0.2 {}
 N 20 60 20 90 {lab=IN}
 N -60 60 20 60 {lab=IN}
 N -60 60 -60 120 {lab=IN}

@@ -21,6 +21,16 @@ xbf qb_f en_f_dummy VBN_F VBP_F VDD VSS cs_inv
 cwbs en_s_dummy VSS 10f
 cwbf en_f_dummy VSS 10f
 
+* OFFSET TRIM
+* The launch stage gains about 0.6 of a ring stage's LSB, not one (fast edge of EN, no previous
+* stage's slope), which left a zero-interval offset of -0.41 LSB at every corner. This gate, with
+* its source, drain and body on VDD, adds about 2.5 fF to EN_S alone, so the slow ring starts 0.4 LSB
+* later. The delay is a share of the EN stage's starved delay on the slow bias, which the trim holds
+* at every corner, as it holds the LSB. Launch bench, no mismatch: W = 0.42, 0.5 and 0.6 um gave
+* -0.13, -0.08 and -0.01 LSB at tt, -0.17, -0.12 and -0.06 at ss, -0.16, -0.11 and -0.04 at ff;
+* 0.7 um leaves room for the arbiter's part of the converter's offset, -0.2 LSB at tt.
+xmskew VDD EN_S VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
 * ESTIMATED WIRE LOAD
 * EN runs about 100 um to its ring and the logic
 cws EN_S VSS 10f

@@ -2,6 +2,7 @@
 """Write the table of a signoff sim run as a Markdown record, with the command and date that made it."""
 
 import datetime
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,9 +15,10 @@ def main():
     if not table.exists():
         sys.exit(f"{table} is missing: the run did not finish")
     date = datetime.date.today().isoformat()
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     print(f"# Results of `{command}`\n")
-    print(f"Written by tools/record_sim.py from the run of {date}, on the schematic (no layout is drawn), "
-          "with every failure as the run printed it.\n")
+    print(f"Written by tools/record_sim.py from the run of {date} on commit {commit or 'unknown'}, on the "
+          "schematic (the drawn core is not simulated), with every failure as the run printed it.\n")
     print(table.read_text())
 
 
