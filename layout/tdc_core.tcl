@@ -11,20 +11,34 @@ crashbackups stop
 load tdc_core -force
 
 # PAINT HELPERS
-# Coordinates in um. Every device is a kit generator cell of one finger; wider devices are repeated
-# fingers, which netgen merges back into the schematic's W.
+# Coordinates in um. Everything is drawn in a frame: local (x, y) lands at (ox + sx x, oy + sy y), so
+# one unit list draws the slow half and, mirrored, the fast half, and a row can face down.
 
 proc um {v} { return [expr {round($v * 200.0) / 200.0}] }
 
-# Rows are drawn in their own frame; ox and oy place that frame in the core
 set ox 0
 set oy 0
+set sx 1
+set sy 1
 
-proc rect {layer x1 y1 x2 y2} {
-    global ox oy
-    box values [um [expr {$x1 + $ox}]]um [um [expr {$y1 + $oy}]]um [um [expr {$x2 + $ox}]]um [um [expr {$y2 + $oy}]]um
+proc frame {x y {mx 1} {my 1}} {
+    global ox oy sx sy
+    lassign [list $x $y $mx $my] ox oy sx sy
+}
+
+proc gx {x} { global ox sx; return [expr {$ox + $sx * $x}] }
+proc gy {y} { global oy sy; return [expr {$oy + $sy * $y}] }
+
+set dry 0
+
+proc grect {layer x1 y1 x2 y2} {
+    if {$::dry} { return }
+    box values [um [expr {min($x1, $x2)}]]um [um [expr {min($y1, $y2)}]]um \
+        [um [expr {max($x1, $x2)}]]um [um [expr {max($y1, $y2)}]]um
     paint $layer
 }
+
+proc rect {layer x1 y1 x2 y2} { grect $layer [gx $x1] [gy $y1] [gx $x2] [gy $y2] }
 
 proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -32,30 +46,35 @@ proc via1 {x y} {
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
+# via2 and via3 are drawn in core coordinates
 proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    grect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    grect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    grect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
 proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.17}] [expr {$x + 0.19}] [expr {$y + 0.17}]
-    rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    grect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    grect m3 [expr {$x - 0.19}] [expr {$y - 0.17}] [expr {$x + 0.19}] [expr {$y + 0.17}]
+    grect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
 proc vline {layer x y1 y2 half} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+    grect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 proc hline {layer y x1 x2 half} {
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+    grect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc netlabel {net x y layer} {
+    box values [um [expr {$x - 0.17}]]um [um [expr {$y - 0.17}]]um [um [expr {$x + 0.17}]]um [um [expr {$y + 0.17}]]um
+    label [string map {. _} $net] c $layer
 }
 
 # DEVICE CELLS
-# One generated cell per type and size, no guard ring, gate contact on top only. The geometry that
-# the wiring needs is read back from the generated cell: contact column offset, diffusion extent
-# and gate pad.
+# One generated cell per type, size and finger count, no guard ring, gate contacts on one side. The
+# contact columns and the gate pads are read back from the generated cell.
 
 set device_types {
     n  sky130_fd_pr__nfet_01v8
@@ -73,440 +92,714 @@ proc layer_bbox {layer} {
     return [lmap v $b {expr {$v * 0.005}}]
 }
 
-proc device {kind w l} {
+proc device {kind w l nf} {
     global device_types device_cache
-    set key "$kind/$w/$l"
+    set key "$kind/$w/$l/$nf"
     if {[info exists device_cache($key)]} { return $device_cache($key) }
     set type [dict get $device_types $kind]
     box values 0 0 0 0
-    magic::gencell sky130::$type gen_tmp w $w l $l nf 1 m 1 guard 0 topc 1 botc 0
+    magic::gencell sky130::$type gen_tmp w $w l $l nf $nf m 1 guard 0 topc 1 botc 0
     set def [instance list celldef gen_tmp]
     select cell gen_tmp
     delete
     load $def
     set pol [string index $kind 0]
     set contacts [layer_bbox ${pol}diffc]
-    set diffusion [layer_bbox ${pol}diff]
     set pad [layer_bbox polycont]
+    set well [expr {$pol eq "p" ? [lindex [layer_bbox nwell] 1] : 0}]
     load tdc_core
-    set column [expr {[lindex $contacts 2] - 0.085}]
-    set device_cache($key) [dict create def $def column $column \
-        bottom [lindex $diffusion 1] top [lindex $diffusion 3] \
-        pad_low [expr {[lindex $pad 1] - 0.03}] pad_high [expr {[lindex $pad 3] + 0.03}]]
+    set first [expr {[lindex $contacts 0] + 0.085}]
+    set pitch [expr {($nf > 1) ? ([lindex $contacts 2] - 0.085 - $first) / $nf : 2 * -$first}]
+    set device_cache($key) [dict create def $def first $first pitch $pitch \
+        pad_low [expr {[lindex $pad 1] - 0.03}] pad_high [expr {[lindex $pad 3] + 0.03}] pad_right [lindex $pad 2] well $well]
     return $device_cache($key)
 }
 
 proc place {def x y} {
-    global ox oy
+    global sx sy
+    if {$::dry} { return }
+    set orient [dict get {1,1 {} -1,1 h 1,-1 v -1,-1 180} "$sx,$sy"]
     # getcell takes the parent point in the snap units, here 5 nm
-    getcell $def child 0 0 parent [expr {round(($x + $ox) * 200)}] [expr {round(($y + $oy) * 200)}]
+    getcell $def {*}$orient child 0 0 parent [expr {round([gx $x] * 200)}] [expr {round([gy $y] * 200)}]
 }
 
-# ROW OF FINGERS
-# Each finger brings its drain, gate and source up on met2 at three columns of its own: drain and
-# source above their contacts, the gate through a met1 jog to a column left of the drain. A channel
-# of met3 tracks, one per net, lies above the row, so no two wires of different nets share a layer
-# where they cross. Units are {kind w l drain gate source}, {tap n|p net}, or {buffers a1 y1 a2 y2}.
+# UNITS
+# A row is drawn leftwards or rightwards from its centre in the local frame, with its top line at
+# y = 0: gate pads end 0.2 um below it and devices hang down, so stubs to the channel are short
+# whatever the width. Every unit returns the x where the next one starts. A unit is a device
+# {kind w l nf columns gate} with the nets of its contact columns in order, a tie {tie p|n net}, a
+# buffer {buffer in out}, or the skew device {skew columns gate}.
 
-set spacing 0.45
+set gap 0.39
 set terminals {}
 
-proc add_terminal {x y net} {
-    global terminals ox oy
-    lappend terminals [list [expr {$x + $ox}] [expr {$y + $oy}] $net]
+proc terminal {x y net} {
+    global terminals
+    if {$::dry} { return }
+    lappend terminals [list [gx $x] [gy $y] $net]
 }
 
-proc finger {x kind w l drain gate source} {
-    global spacing
-    set d [device $kind $w $l]
-    set c [dict get $d column]
-    set y [expr {-[dict get $d bottom]}]
-    set center [expr {$x + $spacing + $c}]
+proc finger {x kind w l nf columns gate {tie_gate 0}} {
+    global gap
+    set d [device $kind $w $l $nf]
+    set first [dict get $d first]
+    set pitch [dict get $d pitch]
+    set center [expr {$x + $gap - $first}]
+    set y [expr {-0.2 - [dict get $d pad_high]}]
     place [dict get $d def] $center $y
+    set ::depth [expr {min($::depth, $y + [dict get $d well])}]
     set pad_low [expr {$y + [dict get $d pad_low]}]
-    set pad_high [expr {$y + [dict get $d pad_high]}]
+    set pad_mid [expr {($pad_low - 0.2) / 2}]
     set via_y [expr {$pad_low - 0.31}]
-    set gate_x $x
-    rect m1 [expr {$gate_x - 0.13}] $pad_low $center $pad_high
-    via1 $gate_x [expr {($pad_low + $pad_high) / 2}]
-    via1 [expr {$center - $c}] $via_y
-    via1 [expr {$center + $c}] $via_y
-    add_terminal $gate_x [expr {($pad_low + $pad_high) / 2}] $gate
-    add_terminal [expr {$center - $c}] $via_y $drain
-    add_terminal [expr {$center + $c}] $via_y $source
-    return [list [expr {$center + $c + $spacing}] [expr {$y + [dict get $d pad_high] + 0.2}]]
+    if {$tie_gate} {
+        # gate joined to the last column by metal 1; the gate via and its stub stay, unconnected
+        rect m1 [expr {$x - 0.13}] [expr {$pad_mid - 0.115}] [expr {$x + 0.2}] [expr {$pad_mid + 0.115}]
+        set last [expr {$center + $first + $nf * $pitch}]
+        rect m1 [expr {$center + [dict get $d pad_right] - 0.1}] $pad_low [expr {$last + 0.115}] -0.2
+        rect m1 [expr {$last - 0.115}] $via_y [expr {$last + 0.115}] -0.2
+    } else {
+        rect m1 [expr {$x - 0.13}] $pad_low [expr {$center + [dict get $d pad_right] - 0.02}] -0.2
+    }
+    via1 $x $pad_mid
+    terminal $x $pad_mid $gate
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$center + $first + $k * $pitch}]
+        via1 $cx $via_y
+        terminal $cx $via_y [lindex $columns $k]
+    }
+    return [expr {$center + $first + $nf * $pitch + $gap}]
 }
 
-# Substrate and well ties, 1 um of tap on the row base
-proc tap {x type net} {
+# Substrate or well tie, 1 um of tap under the top line, centred on x + 0.3
+proc tie {x type net} {
     set c [expr {$x + 0.3}]
     if {$type eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
-    rect $diff [expr {$c - 0.205}] -0.125 [expr {$c + 0.205}] 1.125
-    rect $cont [expr {$c - 0.085}] 0 [expr {$c + 0.085}] 1.0
-    rect li [expr {$c - 0.085}] -0.08 [expr {$c + 0.085}] 1.08
-    if {$type eq "n"} { lappend ::well_taps [expr {$c + $::ox}] }
-    rect mcon [expr {$c - 0.085}] 0.1 [expr {$c + 0.085}] 0.27
-    rect m1 [expr {$c - 0.13}] -0.05 [expr {$c + 0.13}] 0.95
-    via1 $c 0.75
-    add_terminal $c 0.75 $net
-    return [list [expr {$c + 0.45}] 1.2]
+    rect $diff [expr {$c - 0.205}] -1.425 [expr {$c + 0.205}] -0.175
+    rect $cont [expr {$c - 0.085}] -1.3 [expr {$c + 0.085}] -0.3
+    rect li [expr {$c - 0.085}] -1.38 [expr {$c + 0.085}] -0.22
+    rect mcon [expr {$c - 0.085}] -1.2 [expr {$c + 0.085}] -1.03
+    rect m1 [expr {$c - 0.13}] -1.35 [expr {$c + 0.13}] -0.35
+    via1 $c -0.55
+    terminal $c -0.55 $net
+    return [expr {$c + 0.45}]
 }
 
-# Two kit inverters behind one kit tap cell, sharing its rails
-proc buffers {x in1 out1 in2 out2} {
+# Kit tap cell and kit inverter; the cell's top rail lies 0.2 um under the top line
+proc buffer {x in out} {
     set cell [expr {$x + 0.9}]
-    place sky130_fd_sc_hd__tapvpwrvgnd_1 $cell 0
-    place sky130_fd_sc_hd__inv_1 [expr {$cell + 0.46}] 0
-    place sky130_fd_sc_hd__inv_1 [expr {$cell + 1.84}] 0
-    rect m1 [expr {$x + 0.1}] -0.24 $cell 0.24
-    via1 [expr {$x + 0.3}] 0
-    add_terminal [expr {$x + 0.3}] 0 VSS
-    via1 [expr {$cell + 0.23}] 2.72
-    add_terminal [expr {$cell + 0.23}] 2.72 VDD
-    foreach {offset in out} [list 0.46 $in1 $out1 1.84 $in2 $out2] {
-        set a [expr {$cell + $offset + 0.485}]
-        set y [expr {$cell + $offset + 0.935}]
-        rect mcon [expr {$a - 0.085}] 1.11 [expr {$a + 0.085}] 1.28
-        via1 $a 1.195
-        add_terminal $a 1.195 $in
-        rect mcon [expr {$y - 0.085}] 1.11 [expr {$y + 0.085}] 1.28
-        via1 $y 1.195
-        add_terminal $y 1.195 $out
+    set y0 -3.16
+    place sky130_fd_sc_hd__tapvpwrvgnd_1 $cell $y0
+    place sky130_fd_sc_hd__inv_1 [expr {$cell + 0.46}] $y0
+    rect m1 [expr {$x + 0.1}] [expr {$y0 - 0.24}] $cell [expr {$y0 + 0.24}]
+    via1 [expr {$x + 0.3}] $y0
+    terminal [expr {$x + 0.3}] $y0 VSS
+    via1 [expr {$cell + 0.23}] [expr {$y0 + 2.72}]
+    terminal [expr {$cell + 0.23}] [expr {$y0 + 2.72}] VDD
+    foreach {dx net} [list 0.485 $in 0.935 $out] {
+        set px [expr {$cell + 0.46 + $dx}]
+        rect mcon [expr {$px - 0.085}] [expr {$y0 + 1.11}] [expr {$px + 0.085}] [expr {$y0 + 1.28}]
+        via1 $px [expr {$y0 + 1.195}]
+        terminal $px [expr {$y0 + 1.195}] $net
     }
-    return [list [expr {$cell + 3.22 + 0.6}] 3.2]
+    return [expr {$cell + 0.46 + 1.38 + 0.6}]
 }
 
-# Places a row at x0, y0 and returns its right edge, its top and its terminals
-proc row {x0 y0 units} {
-    global terminals ox oy well_taps
-    set terminals {}
-    set well_taps {}
-    set ox $x0
-    set oy $y0
-    set x 0
-    set top 0
-    set last_tap 0
-    foreach unit $units {
-        # a tap at least every 10 um, well inside the 15 um latch-up rule
-        if {[string match {[np]*} [lindex $unit 0]] && $x - $last_tap > 10.0} {
-            lassign [tap $x {*}$region] x height
-            set last_tap $x
-        }
-        switch [lindex $unit 0] {
-            tap {
-                set region [lrange $unit 1 2]
-                lassign [tap $x {*}$region] x height
-                set last_tap $x
-            }
-            well {
-                set x [expr {$x + [lindex $unit 1]}]
-                set height 0
-            }
-            buffers { lassign [buffers $x {*}[lrange $unit 1 end]] x height }
-            default { lassign [finger $x {*}$unit] x height }
-        }
-        set top [expr {max($top, $height)}]
-    }
-    set ox 0
-    set oy 0
+proc resolve {map word} { expr {[dict exists $map $word] ? [dict get $map $word] : $word} }
 
-    # one n-well over the p region, from its first n tap to its last
-    set xs [lsort -real $well_taps]
-    rect nwell [expr {[lindex $xs 0] - 0.6}] [expr {$y0 - 0.6}] [expr {[lindex $xs end] + 0.6}] [expr {$y0 + $top + 0.1}]
-    return [list [expr {$x0 + $x}] [expr {$y0 + $top}] $terminals]
+# Draws units from local x; roles are looked up in the map, other names are nets. A tie goes in
+# whenever the last one is more than 8 um back, well inside the 15 um latch-up rule.
+proc units {x units map tie_type tie_net {last_tie 0}} {
+    foreach unit $units {
+        set kind [lindex $unit 0]
+        if {$kind ne "tie" && $x - $last_tie > 8.0} {
+            set x [tie $x $tie_type $tie_net]
+            set last_tie $x
+        }
+        switch $kind {
+            tie {
+                set x [tie $x [lindex $unit 1] [resolve $map [lindex $unit 2]]]
+                set last_tie $x
+            }
+            buffer { set x [buffer $x [resolve $map [lindex $unit 1]] [resolve $map [lindex $unit 2]]] }
+            skew {
+                set columns [lmap c [lindex $unit 1] {resolve $map $c}]
+                set x [finger $x n 0.42 0.15 1 $columns [resolve $map [lindex $unit 2]] [expr {$::half eq "s"}]]
+            }
+            default {
+                lassign $unit kind w l nf columns gate
+                set x [finger $x $kind $w $l $nf [lmap c $columns {resolve $map $c}] [resolve $map $gate]]
+            }
+        }
+    }
+    return $x
+}
+
+# A row: centre units (unmirrored, centred on cx), then the slow half drawn leftwards and the fast
+# half rightwards, each from the centre's edge. Centre units "tie" stand for one tie on the centre.
+# Returns the row's half width.
+set half s
+set depth 0
+proc row {cx top facing center_units center_width half_units maps tie_type tie_net} {
+    global half
+    set ::depth -1.7
+    frame [expr {$cx - $center_width / 2.0}] $top 1 $facing
+    set half c
+    if {$center_units eq "tie"} {
+        tie [expr {$center_width / 2.0 - 0.3}] $tie_type $tie_net
+    } else {
+        # 0.15 um ahead of the first tie, so it sits as far from the slow half as the last one from the fast
+        units 0.15 $center_units [dict get $maps c] $tie_type $tie_net
+    }
+    set reach 0
+    foreach h {s f} mirror {-1 1} {
+        set half $h
+        frame [expr {$cx + $mirror * $center_width / 2.0}] $top $mirror $facing
+        set x [units 0 $half_units [dict get $maps $h] $tie_type $tie_net]
+        set x [tie $x $tie_type $tie_net]
+        set reach [expr {max($reach, $x + $center_width / 2.0)}]
+    }
+    frame 0 0
+    return $reach
 }
 
 # CHANNEL
-# One met3 track per net at 0.7 um pitch above the row; met2 stubs rise from every terminal to its
-# net's track. Nets that leave the block get a met4 column at the given x, which is returned with
-# the track height so the caller can run it to the bus or to the edge.
+# One met3 track per net, met2 stubs from every terminal to its net's track. The slow and fast copy
+# of a net are mirror partners: each one's track covers its own span and the mirror of its
+# partner's, so the two stay mirror images even where one has an extra terminal. Nets in full run
+# the whole core and are drawn once, later.
 
-proc channel {y0 terminals order columns} {
-    set pitch 0.7
-    set tracks [dict create]
+proc channel {slice_center terms tracks partners full extra} {
     set spans [dict create]
-    set k 0
-    foreach net $order {
-        dict set tracks $net [expr {$y0 + $k * $pitch}]
-        incr k
-    }
-    foreach t $terminals {
+    foreach t $terms {
         lassign $t x y net
-        if {![dict exists $tracks $net]} {
-            dict set tracks $net [expr {$y0 + $k * $pitch}]
-            incr k
-        }
+        if {![dict exists $tracks $net]} { error "no track for $net" }
         set ty [dict get $tracks $net]
         vline m2 $x $y $ty 0.07
-        via2 $x $ty
         dict lappend spans $net $x
     }
+    # a stub closer than 0.6 um to the last via of its net joins that via on met2
     dict for {net xs} $spans {
-        if {[dict exists $columns $net]} { lappend xs [dict get $columns $net] }
-        set x1 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 0.6)}]
-        hline m3 [dict get $tracks $net] $x1 [tcl::mathfunc::max {*}$xs] 0.17
-    }
-    dict for {net x} $columns {
-        via3 $x [dict get $tracks $net]
-    }
-
-    # inner nets keep their names in the extracted netlist
-    dict for {net xs} $spans {
-        if {[dict exists $columns $net] || $net in {VDD VSS}} { continue }
-        set y [dict get $tracks $net]
-        set x [tcl::mathfunc::min {*}$xs]
-        box values [um [expr {$x - 0.17}]]um [um [expr {$y - 0.17}]]um [um [expr {$x + 0.17}]]um [um [expr {$y + 0.17}]]um
-        label [string map {. _} $net] c m3
-    }
-    return [list $tracks [expr {$y0 + $k * $pitch}]]
-}
-
-# STAGES
-# A slice holds slow stage i and fast stage i. Their control fingers (VBP and VBN gates) are one
-# common-centroid group a side, in the order s f f s repeated, with a dummy finger at each end; the
-# switches of the slow stage sit left of the group and the fast stage's mirror them on the right.
-
-proc common_centroid {slow fast} {
-    set order {}
-    for {set k 0} {$k < [llength $slow]} {incr k 2} {
-        lappend order [lindex $slow $k] [lindex $fast $k] [lindex $fast [expr {$k + 1}]] [lindex $slow [expr {$k + 1}]]
-    }
-    return $order
-}
-
-proc repeat {count unit} {
-    return [lrepeat $count $unit]
-}
-
-# Fingers of one stage; stage 0 is the launch stage (cs_nand), the others cs_inv
-proc stage {ring index input output en} {
-    set p "$ring$index."
-    set vbn [string toupper "VBN_$ring"]
-    set vbp [string toupper "VBP_$ring"]
-    set nsw {}
-    set psw {}
-    set nctl {}
-    set pctl {}
-    lappend psw {*}[repeat 2 [list pl 4.3 0.35 ${p}p1 $input VDD]]
-    lappend psw {*}[repeat 3 [list pl 4.0 0.35 ${p}p2 $input $output]]
-    lappend pctl {*}[repeat 8 [list pl 4.25 0.5 ${p}p2 $vbp ${p}p1]]
-    lappend nctl {*}[repeat 4 [list nl 5.0 0.82 ${p}n2 $vbn ${p}n1]]
-    lappend nsw {*}[repeat 2 [list n 3.35 0.15 ${p}n1 $input VSS]]
-    lappend psw [list p 0.42 0.15 ${p}p1 $output VDD]
-    lappend nsw [list n 0.42 0.15 ${p}n1 $output VSS]
-    if {$index == 0} {
-        lappend nsw {*}[repeat 2 [list n 3.35 0.15 ${p}n3 $input $output]]
-        lappend nsw {*}[repeat 2 [list n 3.35 0.15 ${p}n2 $en ${p}n3]]
-        lappend psw {*}[repeat 2 [list p 2.0 0.15 $output $en VDD]]
-        lappend psw [list p 1.3 0.15 ${p}enb $en VDD]
-        lappend nsw [list n 0.65 0.15 ${p}enb $en VSS]
-        lappend psw [list p 2.0 0.15 ${p}enp ${p}enb VDD]
-        lappend nsw [list n 1.0 0.15 ${p}enp ${p}enb VSS]
-        lappend nctl {*}[repeat 2 [list nl 2.05 0.82 ${p}enb $vbn ${p}enb]]
-        lappend pctl {*}[repeat 4 [list pl 4.25 0.5 ${p}enp $vbp ${p}enp]]
-    } else {
-        lappend nsw {*}[repeat 2 [list n 3.35 0.15 ${p}n2 $input $output]]
-        lappend psw {*}[repeat 2 [list p 2.0 0.15 $output VDD VDD]]
-    }
-    return [list $nsw $nctl $psw $pctl]
-}
-
-proc stage_units {index} {
-    set previous [expr {($index + 6) % 7}]
-    lassign [stage s $index S$previous S$index EN_S] nsw_s nctl_s psw_s pctl_s
-    lassign [stage f $index F$previous F$index EN_F] nsw_f nctl_f psw_f pctl_f
-    set units [list {tap p VSS} {*}$nsw_s]
-    lappend units {nl 5.0 0.82 VSS VSS VSS} {*}[common_centroid $nctl_s $nctl_f] {nl 5.0 0.82 VSS VSS VSS}
-    lappend units {*}[lreverse $nsw_f] {tap p VSS} {well 1.6} {tap n VDD} {*}$psw_s
-    lappend units {pl 4.25 0.5 VDD VDD VDD} {*}[common_centroid $pctl_s $pctl_f] {pl 4.25 0.5 VDD VDD VDD}
-    lappend units {*}[lreverse $psw_f] {tap n VDD}
-    return $units
-}
-
-# ARBITER
-# Tap inverters, the rising and falling latches and the output, with every S-side finger placed
-# as the mirror image of its F-side twin about the arbiter's centre. MCF, the skew trim on FB, has
-# no twin and sits at the far right, which makes the FB track longer than the SB track.
-
-proc latch {tag sin fin sbar fbar clrb hit} {
-    set p "$tag."
-    set s_side [list \
-        [list p 0.42 0.15 ${p}so $sin VDD] [list pl 1 0.35 ${p}so ${p}fo VDD] [list p 0.42 0.15 ${p}so VDD VDD] \
-        [list nl 1 0.35 ${p}so ${p}fo ${p}n1] [list n 1 0.35 ${p}n1 $sin ${p}n2] [list n 1 0.35 ${p}n2 VDD VSS] \
-        [list p 0.42 0.15 ${p}n5 $sbar VDD] [list p 0.84 0.15 $hit ${p}fo ${p}n5] \
-        [list nl 1 0.15 $hit ${p}fo VSS] [list n 0.42 0.15 $hit $sbar VSS]]
-    set f_side [list \
-        [list p 0.42 0.15 ${p}fo $fin VDD] [list pl 1 0.35 ${p}fo ${p}so VDD] [list p 0.42 0.15 ${p}fo $clrb VDD] \
-        [list nl 1 0.35 ${p}fo ${p}so ${p}n3] [list n 1 0.35 ${p}n3 $fin ${p}n4] [list n 1 0.35 ${p}n4 $clrb VSS] \
-        [list p 0.42 0.15 ${p}n6 $fbar VDD] [list p 0.84 0.15 ${p}n7 ${p}so ${p}n6] \
-        [list nl 1 0.15 ${p}n7 ${p}so VSS] [list n 0.42 0.15 ${p}n7 $fbar VSS]]
-    return [list $s_side $f_side]
-}
-
-proc arbiter_units {index} {
-    set s S$index
-    set f F$index
-    set c "a$index."
-    set s_side [list [list pl 3 0.4 ${c}sb $s VDD] [list n 1.5 0.5 ${c}sb $s VSS] \
-        [list pl 1.5 0.35 ${c}s2 ${c}sb VDD] [list n 0.75 0.35 ${c}s2 ${c}sb VSS]]
-    set f_side [list [list pl 3 0.4 ${c}fb $f VDD] [list n 1.5 0.5 ${c}fb $f VSS] \
-        [list pl 1.5 0.35 ${c}f2 ${c}fb VDD] [list n 0.75 0.35 ${c}f2 ${c}fb VSS]]
-    lassign [latch ${c}rise ${c}s2 ${c}f2 ${c}sb ${c}fb ${c}clrb ${c}hit_rise] rs rf
-    lassign [latch ${c}fall ${c}sb ${c}fb ${c}s2 ${c}f2 ${c}clrb ${c}hit_fall] fs ff
-    lappend s_side {*}$rs {*}$fs
-    lappend f_side {*}$rf {*}$ff
-    set out [list \
-        [list p 0.84 0.15 ${c}clrb CLR VDD] [list n 0.42 0.15 ${c}clrb CLR VSS] \
-        [list p 0.84 0.15 ${c}o1 ${c}hit_rise VDD] [list p 0.84 0.15 ${c}o2 ${c}hit_fall ${c}o1] \
-        [list n 0.42 0.15 ${c}o2 ${c}hit_rise VSS] [list n 0.42 0.15 ${c}o2 ${c}hit_fall VSS] \
-        [list p 2 0.15 CATCH$index ${c}o2 VDD] [list n 1 0.15 CATCH$index ${c}o2 VSS]]
-    # Mixed rows: the n and p fingers go to their own well regions, keeping the mirror order
-    set units {}
-    foreach pol {n p} {
-        if {$pol eq "n"} { lappend units {tap p VSS} } else { lappend units {well 1.6} {tap n VDD} }
-        foreach u $s_side { if {[string index [lindex $u 0] 0] eq $pol} { lappend units $u } }
-        foreach u $out { if {[string index [lindex $u 0] 0] eq $pol} { lappend units $u } }
-        foreach u [lreverse $f_side] { if {[string index [lindex $u 0] 0] eq $pol} { lappend units $u } }
-        if {$pol eq "n"} {
-            lappend units [list n 0.42 0.15 VSS ${c}fb VSS] {tap p VSS}
-        } else {
-            lappend units {tap n VDD}
-        }
-    }
-    lappend units {well 1.0} [list buffers $s TS$index $f TF$index]
-    return $units
-}
-
-# SLICES
-# Slices are placed in the folded order 0 6 1 5 2 4 3, so every tap wire, the ring-closing pair
-# included, spans at most two slice pitches; the shorter ones are drawn out to the same length.
-
-set order {0 6 1 5 2 4 3}
-set bus_nets {VDD VSS VBN_S VBP_S VBN_F VBP_F EN_S EN_F CLR}
-set taps {}
-foreach k {0 1 2 3 4 5 6} { lappend taps S$k F$k }
-set column_pitch 0.8
-set edge 3.0
-set base 3.0
-
-# The arbiter rows are alike, so the first one fixes the height of every stage row
-set stage_base 0
-set x $edge
-foreach index $order {
-    lassign [row $x $base [arbiter_units $index]] arbiter_right arbiter_top arbiter_terminals
-    if {$stage_base == 0} {
-        set nets [lsort -unique [lmap t $arbiter_terminals {lindex $t 2}]]
-        set stage_base [expr {$arbiter_top + 1.0 + [llength $nets] * 0.7 + 2.0}]
-    }
-    lassign [row $x $stage_base [stage_units $index]] stage_right stage_top stage_terminals
-
-    # columns right of both rows: arbiter nets first, then stage nets
-    set previous [expr {($index + 6) % 7}]
-    set arbiter_nets [list S$index F$index CLR VDD VSS CATCH$index TS$index TF$index]
-    set stage_nets [list S$previous S$index F$previous F$index VBN_S VBP_S VBN_F VBP_F VDD VSS]
-    if {$index == 0} { lappend stage_nets EN_S EN_F }
-    set column [expr {max($arbiter_right, $stage_right) + 1.0}]
-    set arbiter_columns [dict create]
-    foreach net $arbiter_nets {
-        dict set arbiter_columns $net $column
-        set column [expr {$column + $column_pitch}]
-    }
-    set stage_columns [dict create]
-    foreach net $stage_nets {
-        dict set stage_columns $net $column
-        set column [expr {$column + $column_pitch}]
-    }
-
-    # matched pairs on adjacent tracks
-    set arbiter_order [list S$index F$index a$index.sb a$index.fb a$index.s2 a$index.f2]
-    lassign [channel [expr {$arbiter_top + 1.0}] $arbiter_terminals $arbiter_order $arbiter_columns] arbiter_tracks
-    lassign [channel [expr {$stage_top + 1.0}] $stage_terminals {} $stage_columns] stage_tracks stage_end
-    set slice($index,top) $stage_end
-    set slice($index,arbiter_tracks) $arbiter_tracks
-    set slice($index,stage_tracks) $stage_tracks
-    set slice($index,arbiter_columns) $arbiter_columns
-    set slice($index,stage_columns) $stage_columns
-    set x [expr {$column + 2.0}]
-}
-set core_right [expr {$x + 1.0}]
-
-# BUS
-# Bias, supply and control tracks on met3 along the top with their pins on the left edge, then the
-# 14 tap tracks, each between two VSS shields, so every tap has the same neighbours.
-
-set bus_y [expr {[tcl::mathfunc::max {*}[lmap i $order {set slice($i,top)}]] + 2.0}]
-set k 0
-foreach net $bus_nets {
-    set bus($net) [expr {$bus_y + $k * 0.7}]
-    incr k
-}
-set shields {}
-foreach net $taps {
-    lappend shields [expr {$bus_y + $k * 0.7}]
-    incr k
-    set bus($net) [expr {$bus_y + $k * 0.7}]
-    incr k
-}
-lappend shields [expr {$bus_y + $k * 0.7}]
-set core_top [expr {$bus_y + $k * 0.7 + 2.0}]
-
-# columns up to the bus, down to the bottom edge for the outputs
-set bus_span [dict create]
-foreach index $order {
-    foreach {channel_tracks columns} [list $slice($index,arbiter_tracks) $slice($index,arbiter_columns) \
-                                           $slice($index,stage_tracks) $slice($index,stage_columns)] {
-        dict for {net cx} $columns {
-            set ty [dict get $channel_tracks $net]
-            if {[info exists bus($net)]} {
-                vline m4 $cx $ty $bus($net) 0.17
-                via3 $cx $bus($net)
-                dict lappend bus_span $net $cx
+        set ty [dict get $tracks $net]
+        set last -1e9
+        foreach x [lsort -real $xs] {
+            if {$x - $last < 0.6} {
+                grect m2 [expr {$last - 0.14}] [expr {$ty - 0.185}] [expr {$x + 0.07}] [expr {$ty + 0.185}]
             } else {
-                vline m4 $cx $ty 0.0 0.17
-                set pin($net) $cx
+                via2 $x $ty
+                set last $x
             }
         }
     }
+    dict for {net xs} $extra {
+        if {[dict exists $tracks $net]} { dict lappend spans $net {*}$xs }
+    }
+    dict for {net xs} $spans {
+        if {$net in $full} { continue }
+        set partner [expr {[dict exists $partners $net] ? [dict get $partners $net] : $net}]
+        if {$slice_center ne "" && [dict exists $spans $partner]} {
+            foreach x [dict get $spans $partner] { lappend xs [expr {2 * $slice_center - $x}] }
+        }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.6)}]
+        hline m3 [dict get $tracks $net] $x1 $x2 0.17
+        netlabel $net $x1 [dict get $tracks $net] m3
+    }
+    return $spans
 }
 
-# Tap tracks all get the length of the longest one
-set tap_length 0
-foreach net $taps {
-    set xs [dict get $bus_span $net]
-    set tap_length [expr {max($tap_length, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
-}
-foreach net $taps {
-    set x1 [tcl::mathfunc::min {*}[dict get $bus_span $net]]
-    hline m3 $bus($net) $x1 [expr {$x1 + $tap_length}] 0.17
-    box values [um [expr {$x1 - 0.17}]]um [um [expr {$bus($net) - 0.17}]]um [um [expr {$x1 + 0.17}]]um [um [expr {$bus($net) + 0.17}]]um
-    label $net c m3
-    set core_right [expr {max($core_right, $x1 + $tap_length + 1.0)}]
-}
-foreach net $bus_nets {
-    hline m3 $bus($net) 0.5 [tcl::mathfunc::max {*}[dict get $bus_span $net]] 0.17
+proc track_table {base nets {pitch 0.7}} {
+    set tracks [dict create]
+    set k 0
+    foreach net $nets {
+        dict set tracks $net [expr {$base + $k * $pitch}]
+        incr k
+    }
+    return $tracks
 }
 
-# Shields join VSS through a met4 spine at the left edge
-set spine 1.5
-foreach y $shields {
-    hline m3 $y $spine $core_right 0.17
-    via3 $spine $y
-}
-via3 $spine $bus(VSS)
-vline m4 $spine $bus(VSS) [lindex $shields end] 0.17
+# CIRCUIT
+# Roles name the nets of one half; maps turn them into the slice's nets. Column lists run from the
+# centre outwards in both halves.
 
-# PINS
+proc stage_maps {i} {
+    set previous [expr {($i + 6) % 7}]
+    set maps [dict create]
+    foreach h {s f} ring {S F} {
+        set p "$h$i."
+        set m [dict create IN $ring$previous OUT $ring$i n1 ${p}n1 n2 ${p}n2 p1 ${p}p1 p2 ${p}p2 \
+            B a$i.${h}b T T$ring$i]
+        if {$i == 0} {
+            dict set m nb ${p}n3
+            dict set m NE EN_$ring
+            dict set m PD EN_$ring
+            dict set m ne_d ${p}n2
+            dict set m ne_s ${p}n3
+        } else {
+            dict set m nb ${p}n2
+            dict set m NE VSS
+            dict set m PD VDD
+            dict set m ne_d VSS
+            dict set m ne_s VSS
+        }
+        foreach other {s f} {
+            foreach n {n1 n2 p1 p2} { dict set m $other.$n $other$i.$n }
+        }
+        dict set maps $h $m
+    }
+    dict set maps c [dict create]
+    return $maps
+}
+
+# Switches next to the centre, tap inverter and buffer beside the output, then the control devices:
+# the fast stage's next to the switches and the slow stage's outside, so each stage's centroid is
+# the slice centre in both rows; a dummy closes each end.
+set stage_n_units {
+    {n 3.35 0.15 1 {OUT nb} IN} {n 3.35 0.15 1 {OUT nb} IN} {n 0.42 0.15 1 {n1 VSS} OUT}
+    {n 1.5 0.5 1 {B VSS} OUT} {buffer OUT T}
+    {n 3.35 0.15 1 {n1 VSS} IN} {n 3.35 0.15 1 {n1 VSS} IN}
+    {n 3.35 0.15 1 {ne_d ne_s} NE} {n 3.35 0.15 1 {ne_d ne_s} NE}
+    {nl 5.0 0.82 2 {f.n1 f.n2 f.n1} VBN_F} {nl 5.0 0.82 2 {s.n1 s.n2 s.n1} VBN_S} {nl 5.0 0.82 1 {VSS VSS} VSS}
+}
+set stage_p_units {
+    {pl 4.0 0.35 3 {OUT p2 OUT p2} IN} {p 2.0 0.15 1 {OUT VDD} PD} {p 2.0 0.15 1 {OUT VDD} PD}
+    {p 0.42 0.15 1 {p1 VDD} OUT} {pl 3 0.4 1 {B VDD} OUT} {pl 4.3 0.35 2 {VDD p1 VDD} IN}
+    {pl 8.5 0.5 2 {f.p1 f.p2 f.p1} VBP_F} {pl 8.5 0.5 2 {s.p1 s.p2 s.p1} VBP_S} {pl 8.5 0.5 1 {VDD VDD} VDD}
+}
+
+# Arbiter: the second tap inverter, the rising and the falling latch in each half, the output and
+# CLR inverter in the centre. K is the gate held at VDD on the slow side and at clr_b on the fast
+# side. The skew device sits in the fast half; its twin in the slow half has its gate tied to its
+# source, but keeps the gate via and stub on SB, so both inputs see the same wire.
+proc arbiter_maps {i} {
+    set a "a$i."
+    set maps [dict create]
+    dict set maps s [dict create B ${a}sb 2 ${a}s2 K VDD \
+        rX ${a}rise.so rY ${a}rise.fo rn1 ${a}rise.n1 rn2 ${a}rise.n2 rn5 ${a}rise.n5 rH ${a}hit_rise \
+        fX ${a}fall.so fY ${a}fall.fo fn1 ${a}fall.n1 fn2 ${a}fall.n2 fn5 ${a}fall.n5 fH ${a}hit_fall]
+    dict set maps f [dict create B ${a}fb 2 ${a}f2 K ${a}clrb \
+        rX ${a}rise.fo rY ${a}rise.so rn1 ${a}rise.n3 rn2 ${a}rise.n4 rn5 ${a}rise.n6 rH ${a}rise.n7 \
+        fX ${a}fall.fo fY ${a}fall.so fn1 ${a}fall.n3 fn2 ${a}fall.n4 fn5 ${a}fall.n6 fH ${a}fall.n7]
+    dict set maps c [dict create clrb ${a}clrb o1 ${a}o1 o2 ${a}o2 hr ${a}hit_rise hf ${a}hit_fall CATCH CATCH$i]
+    return $maps
+}
+
+set arbiter_p_units {
+    {pl 1.5 0.35 1 {2 VDD} B}
+    {p 0.42 0.15 1 {rX VDD} 2} {pl 1 0.35 1 {rX VDD} rY} {p 0.42 0.15 1 {rX VDD} K}
+    {p 0.42 0.15 1 {rn5 VDD} B} {p 0.84 0.15 1 {rH rn5} rY}
+    {p 0.42 0.15 1 {fX VDD} B} {pl 1 0.35 1 {fX VDD} fY} {p 0.42 0.15 1 {fX VDD} K}
+    {p 0.42 0.15 1 {fn5 VDD} 2} {p 0.84 0.15 1 {fH fn5} fY}
+}
+set arbiter_p_center {
+    {tie n VDD} {p 0.84 0.15 1 {clrb VDD} CLR} {p 0.84 0.15 1 {o1 VDD} hr} {p 0.84 0.15 1 {o2 o1} hf}
+    {p 2 0.15 1 {CATCH VDD} o2} {tie n VDD}
+}
+set arbiter_n_units {
+    {n 0.75 0.35 1 {2 VSS} B} {skew {VSS VSS} B}
+    {nl 1 0.35 1 {rX rn1} rY} {n 1 0.35 1 {rn1 rn2} 2} {n 1 0.35 1 {rn2 VSS} K}
+    {nl 1 0.15 1 {rH VSS} rY} {n 0.42 0.15 1 {rH VSS} B}
+    {nl 1 0.35 1 {fX fn1} fY} {n 1 0.35 1 {fn1 fn2} B} {n 1 0.35 1 {fn2 VSS} K}
+    {nl 1 0.15 1 {fH VSS} fY} {n 0.42 0.15 1 {fH VSS} 2}
+}
+set arbiter_n_center {
+    {tie p VSS} {n 0.42 0.15 1 {clrb VSS} CLR} {n 0.42 0.15 1 {o2 VSS} hr} {n 0.42 0.15 1 {o2 VSS} hf}
+    {n 1 0.15 1 {CATCH VSS} o2} {tie p VSS}
+}
+
+
+# FLOORPLAN
+# Bottom to top: arbiter p row and channel, arbiter n row and channel, stage n row and channel, the
+# band of tap wires, stage p channel and the stage p row facing down. Every slice is mirrored about
+# its centre line, slow half left, fast half right.
+
+set stage_maps1 [stage_maps 1]
+set arbiter_maps1 [arbiter_maps 1]
+set dry 1
+set arbiter_p_width [units 0.15 $arbiter_p_center [dict get $arbiter_maps1 c] n VDD]
+set arbiter_n_width [units 0.15 $arbiter_n_center [dict get $arbiter_maps1 c] p VSS]
+set reach 0
+foreach {center_units width units tie_type tie_net maps} [list \
+        tie 0.9 $stage_n_units p VSS $stage_maps1 tie 0.9 $stage_p_units n VDD $stage_maps1 \
+        $arbiter_p_center $arbiter_p_width $arbiter_p_units n VDD $arbiter_maps1 \
+        $arbiter_n_center $arbiter_n_width $arbiter_n_units p VSS $arbiter_maps1] {
+    set reach [expr {max($reach, [row 0 0 1 $center_units $width $units $maps $tie_type $tie_net])}]
+}
+set dry 0
+
+# Slice pitch: the widest row and 0.6 um between the end ties of neighbouring slices
+set pitch [expr {ceil((2 * $reach + 0.6) * 10) / 10.0}]
+set order {0 6 1 5 2 4 3}
+foreach i {0 1 2 3 4 5 6} { set position($i) [lsearch $order $i] }
+
+# Vertical posts on met4, as offsets from the slice centre towards the slow side (the fast side is
+# the mirror): the output post of the tap, the two input posts (one is fed from the left, one from
+# the right), SB, and the buffer output going down to its pin.
+set delta 0.8
+set post_out 1.85
+set post_in [list [expr {$post_out - $delta}] [expr {$post_out + $delta}]]
+set post_b 3.45
+set post_t 4.25
+
+# Rows and channels, bottom up (y of each row's top line, and of its first track)
+set pitch_track 0.7
+set ap_top 3.6
+set ap_nets {VDD CLR o1 {rn5} {fn5} rso rfo fso ffo hit_rise rn7 hit_fall fn7 clrb o2 CATCH {s2} {sb}}
+set ap_base [expr {$ap_top + 1.0}]
+set an_top [expr {$ap_base + ([llength $ap_nets] - 1) * $pitch_track + 3.0}]
+set an_nets {VSS VDD CLR rn1 rn2 fn1 fn2 rso rfo fso ffo hit_rise rn7 hit_fall fn7 clrb o2 CATCH s2 sb}
+set an_base [expr {$an_top + 1.0}]
+set sn_top [expr {$an_base + ([llength $an_nets] - 1) * $pitch_track + 6.7}]
+set sn_nets {VSS VDD VBN_S VBN_F EN_S EN_F n3 s.n2 f.n2 s.n1 f.n1 T B IN OUT}
+set sn_base [expr {$sn_top + 1.0}]
+set band_pitch 1.3
+set band_base [expr {$sn_base + ([llength $sn_nets] - 1) * $pitch_track + $band_pitch}]
+set band_rows {shield S.fwd S.bwd F.bwd F.fwd shield}
+set sp_base [expr {$band_base + ([llength $band_rows] - 1) * $band_pitch + $band_pitch}]
+set sp_nets {OUT IN B s.p1 f.p1 s.p2 f.p2 EN_S EN_F VBP_S VBP_F VDD}
+set sp_top [expr {$sp_base + ([llength $sp_nets] - 1) * $pitch_track + 1.0}]
+set core_top [expr {$sp_top + 9.8}]
+puts "rows: ap $ap_top an $an_top sn $sn_top band $band_base sp $sp_base..$sp_top"
+
+# Track tables of one slice: pairs share a row, slow net on the left, fast net on the right
+proc tracks_of {base names table} {
+    set tracks [dict create]
+    set k 0
+    foreach name $names {
+        foreach net [expr {[dict exists $table $name] ? [dict get $table $name] : [list $name]}] {
+            dict set tracks $net [expr {$base + $k * $::pitch_track}]
+        }
+        incr k
+    }
+    return $tracks
+}
+
+proc slice_names {i} {
+    set previous [expr {($i + 6) % 7}]
+    set a "a$i."
+    return [dict create \
+        IN [list S$previous F$previous] OUT [list S$i F$i] B [list ${a}sb ${a}fb] T [list TS$i TF$i] \
+        n3 [list s$i.n3 f$i.n3] s.n1 s$i.n1 f.n1 f$i.n1 s.n2 s$i.n2 f.n2 f$i.n2 \
+        s.p1 s$i.p1 f.p1 f$i.p1 s.p2 s$i.p2 f.p2 f$i.p2 \
+        sb [list ${a}sb ${a}fb] s2 [list ${a}s2 ${a}f2] o1 ${a}o1 o2 ${a}o2 clrb ${a}clrb CATCH CATCH$i \
+        rso ${a}rise.so rfo ${a}rise.fo fso ${a}fall.so ffo ${a}fall.fo \
+        hit_rise ${a}hit_rise rn7 ${a}rise.n7 hit_fall ${a}hit_fall fn7 ${a}fall.n7 \
+        rn1 [list ${a}rise.n1 ${a}rise.n3] rn2 [list ${a}rise.n2 ${a}rise.n4] \
+        fn1 [list ${a}fall.n1 ${a}fall.n3] fn2 [list ${a}fall.n2 ${a}fall.n4] \
+        rn5 [list ${a}rise.n5 ${a}rise.n6] fn5 [list ${a}fall.n5 ${a}fall.n6]]
+}
+
+proc slice_partners {i} {
+    set previous [expr {($i + 6) % 7}]
+    set a "a$i."
+    set partners [dict create]
+    foreach {s f} [list S$i F$i S$previous F$previous ${a}sb ${a}fb ${a}s2 ${a}f2 TS$i TF$i \
+            s$i.n1 f$i.n1 s$i.n2 f$i.n2 s$i.n3 f$i.n3 s$i.p1 f$i.p1 s$i.p2 f$i.p2 \
+            ${a}rise.so ${a}rise.fo ${a}fall.so ${a}fall.fo ${a}hit_rise ${a}rise.n7 ${a}hit_fall ${a}fall.n7 \
+            ${a}rise.n1 ${a}rise.n3 ${a}rise.n2 ${a}rise.n4 ${a}rise.n5 ${a}rise.n6 \
+            ${a}fall.n1 ${a}fall.n3 ${a}fall.n2 ${a}fall.n4 ${a}fall.n5 ${a}fall.n6] {
+        dict set partners $s $f
+        dict set partners $f $s
+    }
+    return $partners
+}
+
+set full_nets {VDD VSS VBN_S VBN_F VBP_S VBP_F EN_S EN_F}
+set x_slices 0.0
+set band_extent [list 1e9 -1e9]
+
+proc m4_free {x taken} {
+    foreach t $taken { if {abs($x - $t) < 0.7} { return 0 } }
+    return 1
+}
+
+# SLICES
+foreach i {0 1 2 3 4 5 6} {
+    set cx [expr {$x_slices + $position($i) * $pitch + $pitch / 2.0}]
+    set names [slice_names $i]
+    set partners [slice_partners $i]
+
+    foreach part {sn sp ap an} {
+        set terminals {}
+        switch $part {
+            sn { row $cx $sn_top 1 tie 0.9 $stage_n_units [stage_maps $i] p VSS }
+            sp { row $cx $sp_top -1 tie 0.9 $stage_p_units [stage_maps $i] n VDD }
+            ap { row $cx $ap_top 1 $arbiter_p_center $arbiter_p_width $arbiter_p_units [arbiter_maps $i] n VDD }
+            an { row $cx $an_top 1 $arbiter_n_center $arbiter_n_width $arbiter_n_units [arbiter_maps $i] p VSS }
+        }
+        set terms($part) $terminals
+        set well_depth($part) [expr {min([info exists well_depth($part)] ? $well_depth($part) : 0, $depth)}]
+        set track($part) [tracks_of [set ${part}_base] [set ${part}_nets] $names]
+    }
+
+    # posts of the stage
+    set previous [expr {($i + 6) % 7}]
+    set extra(sn) [dict create]
+    set extra(sp) [dict create]
+    set extra(ap) [dict create]
+    set extra(an) [dict create]
+    foreach side {-1 1} ring {S F} a "a$i.sb a$i.fb" t "TS$i TF$i" {
+        set out [expr {$cx + $side * $post_out}]
+        set ins [lmap d $post_in {expr {$cx + $side * $d}}]
+        set b [expr {$cx + $side * $post_b}]
+        set tx [expr {$cx + $side * $post_t}]
+        foreach part {sn sp} {
+            dict lappend extra($part) $ring$i $out
+            dict lappend extra($part) $ring$previous {*}$ins
+            dict lappend extra($part) $a $b
+        }
+        dict lappend extra(sn) $t $tx
+        dict lappend extra(ap) $a $b
+        dict lappend extra(an) $a $b
+        vline m4 $out [dict get $track(sn) $ring$i] [dict get $track(sp) $ring$i] 0.17
+        via3 $out [dict get $track(sn) $ring$i]
+        via3 $out [dict get $track(sp) $ring$i]
+        foreach x $ins {
+            vline m4 $x [dict get $track(sn) $ring$previous] [dict get $track(sp) $ring$previous] 0.17
+            via3 $x [dict get $track(sn) $ring$previous]
+            via3 $x [dict get $track(sp) $ring$previous]
+        }
+        vline m4 $b [dict get $track(ap) $a] [dict get $track(sp) $a] 0.17
+        foreach part {ap an sn sp} { via3 $b [dict get $track($part) $a] }
+        vline m4 $tx [dict get $track(sn) $t] 0 0.17
+        via3 $tx [dict get $track(sn) $t]
+        set pin($t) $tx
+        set slice_posts($i,$ring) [list $out {*}$ins $b]
+    }
+
+    # arbiter jumpers between its two channels, on met4 clear of the posts
+    set taken [list [expr {$cx - $post_b}] [expr {$cx + $post_b}] [expr {$cx - $post_t}] [expr {$cx + $post_t}]]
+    set ap_nets_here [lsort -unique [lmap t $terms(ap) {lindex $t 2}]]
+    set an_xs [dict create]
+    foreach t $terms(an) { dict lappend an_xs [lindex $t 2] [lindex $t 0] }
+    set jumpers [list CATCH$i]
+    foreach net [lsort [dict keys $an_xs]] {
+        if {$net in $ap_nets_here && $net ni {VDD VSS a$i.sb a$i.fb CATCH$i}} { lappend jumpers $net }
+    }
+    set done {}
+    foreach net $jumpers {
+        if {$net in $done} { continue }
+        set partner [expr {[dict exists $partners $net] ? [dict get $partners $net] : $net}]
+        set candidates [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : 1}}}} \
+            [lmap x [dict get $an_xs $net] {expr {$x - $cx}}]]
+        foreach step {0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4 0.5 -0.5 0.6 -0.6 0.7 -0.7 0.8 -0.8 1.0 -1.0 1.2 -1.2 1.5 -1.5} {
+            lappend candidates {*}[lmap x [dict get $an_xs $net] {expr {$x - $cx + $step}}]
+        }
+        set chosen ""
+        foreach d $candidates {
+            set x [expr {$cx + $d}]
+            set mirror [expr {$cx - $d}]
+            if {![m4_free $x $taken]} { continue }
+            if {$partner ne $net && (abs($x - $mirror) < 0.7 || ![m4_free $mirror $taken])} { continue }
+            set chosen $d
+            break
+        }
+        if {$chosen eq ""} { error "no room for the jumper of $net in slice $i" }
+        set pairs [list $net [expr {$cx + $chosen}]]
+        if {$partner ne $net} { lappend pairs $partner [expr {$cx - $chosen}] }
+        foreach {n x} $pairs {
+            lappend taken $x
+            lappend done $n
+            dict lappend extra(ap) $n $x
+            dict lappend extra(an) $n $x
+            set bottom [dict get $track(ap) $n]
+            if {$n eq "CATCH$i"} { set bottom 0; set pin(CATCH$i) $x }
+            vline m4 $x $bottom [dict get $track(an) $n] 0.17
+            via3 $x [dict get $track(ap) $n]
+            via3 $x [dict get $track(an) $n]
+        }
+    }
+
+    foreach part {ap an sn sp} {
+        set full $full_nets
+        if {$part eq "ap"} { lappend full CLR }
+        channel $cx $terms($part) $track($part) $partners $full $extra($part)
+    }
+    set slice_tracks($i) [list $track(sn) $track(sp) $track(ap) $track(an)]
+}
+set slices_right [expr {$x_slices + 7 * $pitch}]
+
+# BAND OF TAP WIRES
+# Every tap wire has the same length, two slice pitches less one post spacing, and runs between the
+# same kind of neighbours. Rightward wires start at their output post and end at the next stage's
+# left input post, leftward wires end at their output post and start at the right input post; the
+# two one-pitch wires (3 to 4 and 6 to 0) keep the same length and run on past one end. A row's
+# ends are filled with grounded metal, and posts of the missing slices at both ends are drawn too.
+
+set length [expr {2 * $pitch - $delta}]
+set band_y [dict create]
+set k 0
+foreach name $band_rows {
+    if {$name ne "shield"} { dict set band_y $name [expr {$band_base + $k * $band_pitch}] }
+    incr k
+}
+set shield_ys [list $band_base [expr {$band_base + 5 * $band_pitch}]]
+set segments [dict create]
+foreach ring {S F} side {-1 1} {
+    set a [expr {$x_slices + $pitch / 2.0 + $side * $post_out}]
+    set hops {}
+    foreach k {0 1 2 3 4 5 6} {
+        set p $position($k)
+        set q $position([expr {($k + 1) % 7}])
+        set out [expr {$a + $p * $pitch}]
+        if {$q == $p + 2} {
+            lappend hops [list $k fwd $out [expr {$out + $length}] $out [expr {$a + $q * $pitch - $delta}]]
+        } else {
+            set in [expr {$a + $q * $pitch + $delta}]
+            lappend hops [list $k bwd [expr {$out - $length}] $out $out $in]
+        }
+    }
+    # a one-pitch wire that would overlap its neighbour starts at its input post instead
+    set placed {}
+    foreach hop $hops {
+        lassign $hop k row x1 x2 out in
+        foreach other $hops {
+            lassign $other k2 row2 y1 y2
+            if {$k2 != $k && $row2 eq $row && $x1 < $y2 + $delta / 2 && $y1 < $x2 - $delta / 2} {
+                set x1 $in
+                set x2 [expr {$in + $length}]
+            }
+        }
+        lappend placed [list $k $row $x1 $x2 $out $in]
+    }
+    foreach hop $placed {
+        lassign $hop k row x1 x2 out in
+        set y [dict get $band_y $ring.$row]
+        hline m3 $y $x1 $x2 0.17
+        via3 $out $y
+        via3 $in $y
+        netlabel $ring$k $x1 $y m3
+        dict lappend segments $ring.$row [list $x1 $x2]
+        lset band_extent 0 [expr {min([lindex $band_extent 0], $x1)}]
+        lset band_extent 1 [expr {max([lindex $band_extent 1], $x2)}]
+    }
+}
+lassign $band_extent band_x1 band_x2
+
+# fills at the row ends, tied to VSS: outer rows by met3 to their shield, inner rows by met4
+dict for {name spans} $segments {
+    set y [dict get $band_y $name]
+    set spans [lsort -real -index 0 $spans]
+    set fills [list [list $band_x1 [expr {[lindex $spans 0 0] - $delta}]] \
+                    [list [expr {[lindex $spans end 1] + $delta}] $band_x2]]
+    foreach fill $fills {
+        lassign $fill x1 x2
+        if {$x2 - $x1 < 0.6} { continue }
+        hline m3 $y $x1 $x2 0.17
+        switch $name {
+            S.fwd { vline m3 [expr {$x1 + 0.2}] $y [lindex $shield_ys 0] 0.17 }
+            F.fwd { vline m3 [expr {$x1 + 0.2}] $y [lindex $shield_ys 1] 0.17 }
+            S.bwd { set shield [lindex $shield_ys 0] }
+            F.bwd { set shield [lindex $shield_ys 1] }
+        }
+        if {$name in {S.bwd F.bwd}} {
+            set xm [expr {($x1 + $x2) / 2}]
+            vline m4 $xm $y $shield 0.17
+            via3 $xm $y
+            via3 $xm $shield
+        }
+    }
+}
+
+# posts of the slices beyond both ends, across the band only
+foreach p {-1 7} {
+    set cx [expr {$x_slices + $p * $pitch + $pitch / 2.0}]
+    foreach side {-1 1} {
+        foreach d [list $post_out {*}$post_in $post_b] {
+            set x [expr {$cx + $side * $d}]
+            if {$x < $band_x1 + 0.3 || $x > $band_x2 - 0.3} { continue }
+            vline m4 $x [lindex $shield_ys 0] [lindex $shield_ys 1] 0.17
+            via3 $x [lindex $shield_ys 0]
+        }
+    }
+}
+
+# LAUNCH EXTRAS
+# The enable inverters and their matching loads of both stage 0s sit left of the band, with their
+# posts between them and the band.
+set ext_right [expr {$band_x1 - 6.0}]
+set ext_sn_units {}
+set ext_sp_units {}
+foreach h {s f} ring {S F} {
+    set p "${h}0."
+    lappend ext_sn_units [list n 0.65 0.15 1 [list ${p}enb VSS] EN_$ring] [list n 1.0 0.15 1 [list ${p}enp VSS] ${p}enb] \
+        [list nl 2.05 0.82 2 [list ${p}enb ${p}enb ${p}enb] VBN_$ring]
+    lappend ext_sp_units [list p 1.3 0.15 1 [list ${p}enb VDD] EN_$ring] [list p 2.0 0.15 1 [list ${p}enp VDD] ${p}enb] \
+        [list pl 8.5 0.5 2 [list ${p}enp ${p}enp ${p}enp] VBP_$ring]
+}
+lassign $slice_tracks(0) sn0 sp0
+set ext_tracks(sn) [dict create s0.enb [dict get $sn0 s0.n2] s0.enp [dict get $sn0 f0.n2] \
+    f0.enb [dict get $sn0 s0.n1] f0.enp [dict get $sn0 f0.n1]]
+set ext_tracks(sp) [dict create s0.enb [dict get $sp0 s0.p1] s0.enp [dict get $sp0 f0.p1] \
+    f0.enb [dict get $sp0 s0.p2] f0.enp [dict get $sp0 f0.p2]]
+foreach net {VSS VDD VBN_S VBN_F EN_S EN_F} { dict set ext_tracks(sn) $net [dict get $sn0 $net] }
+foreach net {VDD VBP_S VBP_F EN_S EN_F} { dict set ext_tracks(sp) $net [dict get $sp0 $net] }
+set ext_left $ext_right
+foreach part {sn sp} top [list $sn_top $sp_top] facing {1 -1} type {p n} net {VSS VDD} {
+    set terminals {}
+    set depth -1.7
+    frame $ext_right $top -1 $facing
+    set half c
+    set x [tie 0 $type $net]
+    set x [units $x [set ext_${part}_units] {} $type $net $x]
+    set x [tie $x $type $net]
+    set ext_left [expr {min($ext_left, $ext_right - $x)}]
+    set well_depth($part) [expr {min($well_depth($part), $depth)}]
+    frame 0 0
+    set ext_terms($part) $terminals
+}
+set ext_extra [dict create]
+set k 0
+foreach net {s0.enb s0.enp f0.enb f0.enp EN_S EN_F} {
+    set x [expr {$ext_right + 1.0 + $k * 0.8}]
+    vline m4 $x [dict get $ext_tracks(sn) $net] [dict get $ext_tracks(sp) $net] 0.17
+    via3 $x [dict get $ext_tracks(sn) $net]
+    via3 $x [dict get $ext_tracks(sp) $net]
+    dict lappend ext_extra $net $x
+    incr k
+}
+foreach part {sn sp} {
+    channel "" $ext_terms($part) $ext_tracks($part) {} $full_nets $ext_extra
+}
+
+# FULL TRACKS, SPINES AND PINS
+set x_left [expr {$ext_left - 2.0}]
+set x_right [expr {max($band_x2, $slices_right) + 1.0}]
+lassign $slice_tracks(0) sn0 sp0 ap0 an0
+foreach {table nets} [list $sn0 {VSS VDD VBN_S VBN_F} $sp0 {VBP_S VBP_F VDD} $ap0 {VDD CLR} $an0 {VSS VDD}] {
+    foreach net $nets { hline m3 [dict get $table $net] $x_left $x_right 0.17 }
+}
+foreach y $shield_ys { hline m3 $y $x_left $x_right 0.17 }
+# EN runs to the right edge of slice 0, so its slow and fast copies stay alike
+set en_end [expr {$x_slices + $position(0) * $pitch + $pitch}]
+foreach net {EN_S EN_F} {
+    foreach table [list $sn0 $sp0] { hline m3 [dict get $table $net] $x_left $en_end 0.17 }
+}
+
+# one n-well strip under each p row, ties included
+grect nwell [expr {$ext_left - 0.2}] [expr {$sp_top - 0.1}] [expr {$slices_right + 0.2}] [expr {$sp_top - $well_depth(sp)}]
+grect nwell [expr {$x_slices - 0.2}] [expr {$ap_top + $well_depth(ap)}] [expr {$slices_right + 0.2}] [expr {$ap_top + 0.1}]
+
+set spine_vss [expr {$x_left + 0.5}]
+set spine_vdd [expr {$x_left + 1.3}]
+vline m4 $spine_vss [dict get $an0 VSS] [lindex $shield_ys 1] 0.17
+foreach y [list [dict get $an0 VSS] [dict get $sn0 VSS] {*}$shield_ys] { via3 $spine_vss $y }
+vline m4 $spine_vdd [dict get $ap0 VDD] [dict get $sp0 VDD] 0.17
+foreach y [list [dict get $ap0 VDD] [dict get $an0 VDD] [dict get $sn0 VDD] [dict get $sp0 VDD]] { via3 $spine_vdd $y }
+
 # Port order follows the tdc_core subcircuit
 set ports {EN_S EN_F CLR VBN_S VBP_S VBN_F VBP_F}
 foreach k {6 5 4 3 2 1 0} { lappend ports CATCH$k }
 foreach k {6 5 4 3 2 1 0} { lappend ports TS$k }
 foreach k {6 5 4 3 2 1 0} { lappend ports TF$k }
 lappend ports VDD VSS
-
+set edge_pins [dict create EN_S [dict get $sn0 EN_S] EN_F [dict get $sn0 EN_F] CLR [dict get $ap0 CLR] \
+    VBN_S [dict get $sn0 VBN_S] VBN_F [dict get $sn0 VBN_F] VBP_S [dict get $sp0 VBP_S] VBP_F [dict get $sp0 VBP_F] \
+    VDD [dict get $ap0 VDD] VSS [dict get $sn0 VSS]]
 set number 1
 foreach net $ports {
-    if {[info exists bus($net)]} {
-        box values 0.5um [um [expr {$bus($net) - 0.17}]]um 0.84um [um [expr {$bus($net) + 0.17}]]um
+    if {[dict exists $edge_pins $net]} {
+        set y [dict get $edge_pins $net]
+        box values [um [expr {$x_left - 0.17}]]um [um [expr {$y - 0.17}]]um [um [expr {$x_left + 0.17}]]um [um [expr {$y + 0.17}]]um
         label $net w m3
     } else {
         box values [um [expr {$pin($net) - 0.17}]]um 0um [um [expr {$pin($net) + 0.17}]]um 0.34um
@@ -518,7 +811,7 @@ foreach net $ports {
 
 # SAVE
 select top cell
-puts "tdc_core: [box values] (internal units of 5 nm)"
+puts "tdc_core: [box values] (internal units of 5 nm), slice pitch $pitch um"
 cd $out_dir
 writeall force tdc_core {*}[lmap key [array names device_cache] {dict get $device_cache($key) def}]
 gds write tdc_core.gds
