@@ -274,7 +274,13 @@ proc channel {slice_center terms tracks partners full extra} {
         lassign $t x y net
         if {![dict exists $tracks $net]} { error "no track for $net" }
         set ty [dict get $tracks $net]
-        vline m2 $x $y $ty 0.07
+        # a net whose partner has a farther track gets stubs as long as the partner's
+        set end $ty
+        if {[dict exists $partners $net] && [dict exists $tracks [dict get $partners $net]]} {
+            set tp [dict get $tracks [dict get $partners $net]]
+            if {abs($tp - $y) > abs($ty - $y)} { set end $tp }
+        }
+        vline m2 $x $y $end 0.07
         dict lappend spans $net $x
     }
     # a stub closer than 0.6 um to the last via of its net joins that via on met2
@@ -422,7 +428,9 @@ foreach {center_units width units tie_type tie_net maps} [list \
         tie 0.9 $stage_n_units p VSS $stage_maps1 tie 0.9 $stage_p_units n VDD $stage_maps1 \
         $arbiter_p_center $arbiter_p_width $arbiter_p_units n VDD $arbiter_maps1 \
         $arbiter_n_center $arbiter_n_width $arbiter_n_units p VSS $arbiter_maps1] {
-    set reach [expr {max($reach, [row 0 0 1 $center_units $width $units $maps $tie_type $tie_net])}]
+    set r [row 0 0 1 $center_units $width $units $maps $tie_type $tie_net]
+    puts "row reach $r (centre $width)"
+    set reach [expr {max($reach, $r)}]
 }
 set dry 0
 
@@ -434,11 +442,12 @@ foreach i {0 1 2 3 4 5 6} { set position($i) [lsearch $order $i] }
 # Vertical posts on met4, as offsets from the slice centre towards the slow side (the fast side is
 # the mirror): the output post of the tap, the two input posts (one is fed from the left, one from
 # the right), SB, and the buffer output going down to its pin.
-set delta 0.8
-set post_out 1.85
+# Posts stay clear of the arbiter's centre block, the one part of a slice that is not mirrored.
+set delta 1.2
+set post_out 2.0
 set post_in [list [expr {$post_out - $delta}] [expr {$post_out + $delta}]]
-set post_b 3.45
-set post_t 4.25
+set post_b 4.2
+set post_t 5.0
 
 # Rows and channels, bottom up (y of each row's top line, and of its first track)
 set pitch_track 0.7
@@ -451,7 +460,7 @@ set an_base [expr {$an_top + 1.0}]
 set sn_top [expr {$an_base + ([llength $an_nets] - 1) * $pitch_track + 6.7}]
 set sn_nets {VSS VDD VBN_S VBN_F EN_S EN_F n3 s.n2 f.n2 s.n1 f.n1 T B IN OUT}
 set sn_base [expr {$sn_top + 1.0}]
-set band_pitch 1.3
+set band_pitch 2.0
 set band_base [expr {$sn_base + ([llength $sn_nets] - 1) * $pitch_track + $band_pitch}]
 set band_rows {shield S.fwd S.bwd F.bwd F.fwd shield}
 set sp_base [expr {$band_base + ([llength $band_rows] - 1) * $band_pitch + $band_pitch}]
@@ -505,6 +514,7 @@ proc slice_partners {i} {
 
 set full_nets {VDD VSS VBN_S VBN_F VBP_S VBP_F EN_S EN_F}
 set x_slices 0.0
+set center_half [expr {min($arbiter_p_width, $arbiter_n_width) / 2.0 - 0.5}]
 set band_extent [list 1e9 -1e9]
 
 proc m4_free {x taken} {
@@ -579,11 +589,15 @@ foreach i {0 1 2 3 4 5 6} {
     foreach net $jumpers {
         if {$net in $done} { continue }
         set partner [expr {[dict exists $partners $net] ? [dict get $partners $net] : $net}]
-        set candidates [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : 1}}}} \
-            [lmap x [dict get $an_xs $net] {expr {$x - $cx}}]]
+        # nearest the centre first; a net without a partner stays inside the centre block
+        set candidates {}
         foreach step {0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4 0.5 -0.5 0.6 -0.6 0.7 -0.7 0.8 -0.8 1.0 -1.0 1.2 -1.2 1.5 -1.5} {
-            lappend candidates {*}[lmap x [dict get $an_xs $net] {expr {$x - $cx + $step}}]
+            foreach x [dict get $an_xs $net] {
+                set d [expr {$x - $cx + $step}]
+                if {$partner ne $net || abs($d) < $center_half} { lappend candidates $d }
+            }
         }
+        set candidates [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : 1}}}} $candidates]
         set chosen ""
         foreach d $candidates {
             set x [expr {$cx + $d}]

@@ -7,7 +7,7 @@ NETGEN_SETUP  := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 CORE_CELLS    := cs_inv cs_nand arbiter_tap arbiter_latch arbiter_out
 CORE_SPICE    := $(patsubst %,build/cells/%.spice,$(CORE_CELLS))
 
-.PHONY: layout layout-drc layout-lvs layout-ext layout-png
+.PHONY: layout layout-drc layout-lvs layout-ext layout-caps layout-png
 
 layout: $(LAYOUT_DIR)/tdc_core.gds
 
@@ -52,13 +52,21 @@ layout-lvs: $(LAYOUT_DIR)/tdc_core.lvs.spice $(LAYOUT_DIR)/tdc_core.schematic.sp
 	@tail -5 $(LAYOUT_DIR)/lvs.report
 	@grep -q '^Final result: Circuits match uniquely\.$$' $(LAYOUT_DIR)/lvs.report || { echo "LVS: netlists do not match (see $(LAYOUT_DIR)/lvs.report)"; exit 1; }
 
-# Capacitance only: no resistance extraction, every coupling capacitor kept
+# Capacitance only: no resistance extraction, every coupling capacitor kept. The core is flattened
+# first: hierarchical extraction gave mirrored instances different overlap corrections, up to 1.5 fF
+# on a tap, where the flat extraction of the same drawing gives mirror images equal values.
 layout-ext: $(LAYOUT_DIR)/tdc_core.gds
-	cd $(LAYOUT_DIR) && printf '%s\n' 'load tdc_core' 'select top cell' 'extract do local' 'extract do capacitance' \
-	  'extract do coupling' 'extract no resistance' 'extract all' 'ext2spice cthresh 0' 'ext2spice subcircuit top on' \
-	  'ext2spice -o tdc_core.ext.spice' 'quit -noprompt' | $(MAGIC) > ext.log 2>&1
+	cd $(LAYOUT_DIR) && printf '%s\n' 'load tdc_core' 'select top cell' 'flatten tdc_core_flat' 'load tdc_core_flat' \
+	  'extract do local' 'extract do capacitance' 'extract do coupling' 'extract no resistance' 'extract all' \
+	  'ext2spice cthresh 0' 'ext2spice subcircuit top on' 'ext2spice -o tdc_core.ext.spice' 'quit -noprompt' \
+	  | $(MAGIC) > ext.log 2>&1
+	sed -i 's/^\.subckt tdc_core_flat /.subckt tdc_core /' $(LAYOUT_DIR)/tdc_core.ext.spice
 	@grep -q '^\.subckt tdc_core EN_S EN_F CLR VBN_S VBP_S VBN_F VBP_F CATCH6' $(LAYOUT_DIR)/tdc_core.ext.spice \
 	  || { echo "extraction: no .subckt tdc_core with the core's ports (see $(LAYOUT_DIR)/ext.log)"; exit 1; }
+
+# Wiring capacitance of the taps and arbiter inputs (a report, no limits); a missing net fails
+layout-caps: layout-ext
+	python3 tools/tap_caps.py $(LAYOUT_DIR)/tdc_core.ext.spice
 
 # The picture in the docs, from the GDS
 layout-png: $(LAYOUT_DIR)/tdc_core.gds
