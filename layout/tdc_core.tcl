@@ -107,11 +107,12 @@ proc device {kind w l nf} {
     set contacts [layer_bbox ${pol}diffc]
     set pad [layer_bbox polycont]
     set well [expr {$pol eq "p" ? [lindex [layer_bbox nwell] 1] : 0}]
+    set bottom [lindex [layer_bbox poly] 1]
     load tdc_core
     set first [expr {[lindex $contacts 0] + 0.085}]
     set pitch [expr {($nf > 1) ? ([lindex $contacts 2] - 0.085 - $first) / $nf : 2 * -$first}]
     set device_cache($key) [dict create def $def first $first pitch $pitch \
-        pad_low [expr {[lindex $pad 1] - 0.03}] pad_high [expr {[lindex $pad 3] + 0.03}] pad_right [lindex $pad 2] well $well]
+        pad_low [expr {[lindex $pad 1] - 0.03}] pad_high [expr {[lindex $pad 3] + 0.03}] pad_right [lindex $pad 2] well $well bottom $bottom]
     return $device_cache($key)
 }
 
@@ -148,6 +149,7 @@ proc finger {x kind w l nf columns gate {tie_gate 0}} {
     set y [expr {-0.2 - [dict get $d pad_high]}]
     place [dict get $d def] $center $y
     set ::depth [expr {min($::depth, $y + [dict get $d well])}]
+    set ::bottom [expr {min($::bottom, $y + [dict get $d bottom])}]
     set pad_low [expr {$y + [dict get $d pad_low]}]
     set pad_mid [expr {($pad_low - 0.2) / 2}]
     set via_y [expr {$pad_low - 0.31}]
@@ -239,9 +241,11 @@ proc units {x units map tie_type tie_net {last_tie 0}} {
 # Returns the row's half width.
 set half s
 set depth 0
+set bottom 0
 proc row {cx top facing center_units center_width half_units maps tie_type tie_net} {
     global half
     set ::depth -1.7
+    set ::bottom -3.5
     frame [expr {$cx - $center_width / 2.0}] $top 1 $facing
     set half c
     if {$center_units eq "tie"} {
@@ -429,7 +433,8 @@ foreach {center_units width units tie_type tie_net maps} [list \
         $arbiter_p_center $arbiter_p_width $arbiter_p_units n VDD $arbiter_maps1 \
         $arbiter_n_center $arbiter_n_width $arbiter_n_units p VSS $arbiter_maps1] {
     set r [row 0 0 1 $center_units $width $units $maps $tie_type $tie_net]
-    puts "row reach $r (centre $width)"
+    puts "row reach $r (centre $width), bottom $bottom"
+    lappend bottoms $bottom
     set reach [expr {max($reach, $r)}]
 }
 set dry 0
@@ -449,7 +454,10 @@ set post_in [list [expr {$post_out - $delta}] [expr {$post_out + $delta}]]
 set post_b 4.2
 set post_t 5.0
 
-# Rows and channels, bottom up (y of each row's top line, and of its first track)
+# Rows and channels, bottom up (y of each row's top line, and of its first track). The stage rows
+# bring only the tap nets (and SB on the p side) to the channels facing the band; every other net
+# goes to a channel on the far side of its row, so the tap stubs stay short.
+lassign $bottoms bottom_sn bottom_sp
 set pitch_track 0.7
 set ap_top 3.6
 set ap_nets {VDD CLR o1 {rn5} {fn5} rso rfo fso ffo hit_rise rn7 hit_fall fn7 clrb o2 CATCH {s2} {sb}}
@@ -457,25 +465,29 @@ set ap_base [expr {$ap_top + 1.0}]
 set an_top [expr {$ap_base + ([llength $ap_nets] - 1) * $pitch_track + 3.0}]
 set an_nets {VSS VDD CLR rn1 rn2 fn1 fn2 rso rfo fso ffo hit_rise rn7 hit_fall fn7 clrb o2 CATCH s2 sb}
 set an_base [expr {$an_top + 1.0}]
-set sn_top [expr {$an_base + ([llength $an_nets] - 1) * $pitch_track + 6.7}]
-set sn_nets {VSS VDD VBN_S VBN_F EN_S EN_F n3 s.n2 f.n2 s.n1 f.n1 T B IN OUT}
+set nf_nets {T B f.n1 s.n1 f.n2 s.n2 n3 EN_F EN_S VBN_F VBN_S VDD VSS}
+set nf_base [expr {$an_base + ([llength $an_nets] - 1 + [llength $nf_nets] - 1) * $pitch_track + 1.0}]
+set sn_top [expr {$nf_base + 0.8 - $bottom_sn}]
+set sn_nets {IN OUT}
 set sn_base [expr {$sn_top + 1.0}]
 set band_pitch 2.0
 set band_base [expr {$sn_base + ([llength $sn_nets] - 1) * $pitch_track + $band_pitch}]
 set band_rows {shield S.fwd S.bwd F.bwd F.fwd shield}
 set sp_base [expr {$band_base + ([llength $band_rows] - 1) * $band_pitch + $band_pitch}]
-set sp_nets {OUT IN B s.p1 f.p1 s.p2 f.p2 EN_S EN_F VBP_S VBP_F VDD}
+set sp_nets {OUT IN B}
 set sp_top [expr {$sp_base + ([llength $sp_nets] - 1) * $pitch_track + 1.0}]
-set core_top [expr {$sp_top + 9.8}]
-puts "rows: ap $ap_top an $an_top sn $sn_top band $band_base sp $sp_base..$sp_top"
+set pf_nets {f.p1 s.p1 f.p2 s.p2 EN_F EN_S VBP_F VBP_S VDD}
+set pf_base [expr {$sp_top - $bottom_sp + 0.8}]
+set core_top [expr {$pf_base + ([llength $pf_nets] - 1) * $pitch_track + 1.0}]
+puts "rows: ap $ap_top an $an_top nf $nf_base sn $sn_top band $band_base sp $sp_base..$sp_top pf $pf_base"
 
 # Track tables of one slice: pairs share a row, slow net on the left, fast net on the right
-proc tracks_of {base names table} {
+proc tracks_of {base names table {pitch 0.7}} {
     set tracks [dict create]
     set k 0
     foreach name $names {
         foreach net [expr {[dict exists $table $name] ? [dict get $table $name] : [list $name]}] {
-            dict set tracks $net [expr {$base + $k * $::pitch_track}]
+            dict set tracks $net [expr {$base + $k * $pitch}]
         }
         incr k
     }
@@ -540,13 +552,19 @@ foreach i {0 1 2 3 4 5 6} {
         set well_depth($part) [expr {min([info exists well_depth($part)] ? $well_depth($part) : 0, $depth)}]
         set track($part) [tracks_of [set ${part}_base] [set ${part}_nets] $names]
     }
+    set previous [expr {($i + 6) % 7}]
+    set near [list S$i F$i S$previous F$previous]
+    foreach part {sn sp} far {nf pf} pitch_far {-0.7 0.7} {
+        if {$part eq "sp"} { lappend near a$i.sb a$i.fb }
+        set terms($far) [lmap t $terms($part) { expr {[lindex $t 2] in $near ? [continue] : $t} }]
+        set terms($part) [lmap t $terms($part) { expr {[lindex $t 2] in $near ? $t : [continue]} }]
+        set track($far) [tracks_of [set ${far}_base] [set ${far}_nets] $names $pitch_far]
+    }
 
     # posts of the stage
-    set previous [expr {($i + 6) % 7}]
     set extra(sn) [dict create]
     set extra(sp) [dict create]
-    set extra(ap) [dict create]
-    set extra(an) [dict create]
+    foreach part {ap an nf pf} { set extra($part) [dict create] }
     foreach side {-1 1} ring {S F} a "a$i.sb a$i.fb" t "TS$i TF$i" {
         set out [expr {$cx + $side * $post_out}]
         set ins [lmap d $post_in {expr {$cx + $side * $d}}]
@@ -555,11 +573,9 @@ foreach i {0 1 2 3 4 5 6} {
         foreach part {sn sp} {
             dict lappend extra($part) $ring$i $out
             dict lappend extra($part) $ring$previous {*}$ins
-            dict lappend extra($part) $a $b
         }
-        dict lappend extra(sn) $t $tx
-        dict lappend extra(ap) $a $b
-        dict lappend extra(an) $a $b
+        foreach part {ap an nf sp} { dict lappend extra($part) $a $b }
+        dict lappend extra(nf) $t $tx
         vline m4 $out [dict get $track(sn) $ring$i] [dict get $track(sp) $ring$i] 0.17
         via3 $out [dict get $track(sn) $ring$i]
         via3 $out [dict get $track(sp) $ring$i]
@@ -569,9 +585,9 @@ foreach i {0 1 2 3 4 5 6} {
             via3 $x [dict get $track(sp) $ring$previous]
         }
         vline m4 $b [dict get $track(ap) $a] [dict get $track(sp) $a] 0.17
-        foreach part {ap an sn sp} { via3 $b [dict get $track($part) $a] }
-        vline m4 $tx [dict get $track(sn) $t] 0 0.17
-        via3 $tx [dict get $track(sn) $t]
+        foreach part {ap an nf sp} { via3 $b [dict get $track($part) $a] }
+        vline m4 $tx [dict get $track(nf) $t] 0 0.17
+        via3 $tx [dict get $track(nf) $t]
         set pin($t) $tx
         set slice_posts($i,$ring) [list $out {*}$ins $b]
     }
@@ -623,12 +639,12 @@ foreach i {0 1 2 3 4 5 6} {
         }
     }
 
-    foreach part {ap an sn sp} {
+    foreach part {ap an sn sp nf pf} {
         set full $full_nets
         if {$part eq "ap"} { lappend full CLR }
         channel $cx $terms($part) $track($part) $partners $full $extra($part)
     }
-    set slice_tracks($i) [list $track(sn) $track(sp) $track(ap) $track(an)]
+    set slice_tracks($i) [list $track(nf) $track(pf) $track(ap) $track(an)]
 }
 set slices_right [expr {$x_slices + 7 * $pitch}]
 
@@ -740,13 +756,13 @@ foreach h {s f} ring {S F} {
     lappend ext_sp_units [list p 1.3 0.15 1 [list ${p}enb VDD] EN_$ring] [list p 2.0 0.15 1 [list ${p}enp VDD] ${p}enb] \
         [list pl 8.5 0.5 2 [list ${p}enp ${p}enp ${p}enp] VBP_$ring]
 }
-lassign $slice_tracks(0) sn0 sp0
-set ext_tracks(sn) [dict create s0.enb [dict get $sn0 s0.n2] s0.enp [dict get $sn0 f0.n2] \
-    f0.enb [dict get $sn0 s0.n1] f0.enp [dict get $sn0 f0.n1]]
-set ext_tracks(sp) [dict create s0.enb [dict get $sp0 s0.p1] s0.enp [dict get $sp0 f0.p1] \
-    f0.enb [dict get $sp0 s0.p2] f0.enp [dict get $sp0 f0.p2]]
-foreach net {VSS VDD VBN_S VBN_F EN_S EN_F} { dict set ext_tracks(sn) $net [dict get $sn0 $net] }
-foreach net {VDD VBP_S VBP_F EN_S EN_F} { dict set ext_tracks(sp) $net [dict get $sp0 $net] }
+lassign $slice_tracks(0) nf0 pf0
+set ext_tracks(nf) [dict create s0.enb [dict get $nf0 s0.n2] s0.enp [dict get $nf0 f0.n2] \
+    f0.enb [dict get $nf0 s0.n1] f0.enp [dict get $nf0 f0.n1]]
+set ext_tracks(pf) [dict create s0.enb [dict get $pf0 s0.p1] s0.enp [dict get $pf0 f0.p1] \
+    f0.enb [dict get $pf0 s0.p2] f0.enp [dict get $pf0 f0.p2]]
+foreach net {VSS VDD VBN_S VBN_F EN_S EN_F} { dict set ext_tracks(nf) $net [dict get $nf0 $net] }
+foreach net {VDD VBP_S VBP_F EN_S EN_F} { dict set ext_tracks(pf) $net [dict get $pf0 $net] }
 set ext_left $ext_right
 foreach part {sn sp} top [list $sn_top $sp_top] facing {1 -1} type {p n} net {VSS VDD} {
     set terminals {}
@@ -765,28 +781,28 @@ set ext_extra [dict create]
 set k 0
 foreach net {s0.enb s0.enp f0.enb f0.enp EN_S EN_F} {
     set x [expr {$ext_right + 1.0 + $k * 0.8}]
-    vline m4 $x [dict get $ext_tracks(sn) $net] [dict get $ext_tracks(sp) $net] 0.17
-    via3 $x [dict get $ext_tracks(sn) $net]
-    via3 $x [dict get $ext_tracks(sp) $net]
+    vline m4 $x [dict get $ext_tracks(nf) $net] [dict get $ext_tracks(pf) $net] 0.17
+    via3 $x [dict get $ext_tracks(nf) $net]
+    via3 $x [dict get $ext_tracks(pf) $net]
     dict lappend ext_extra $net $x
     incr k
 }
-foreach part {sn sp} {
-    channel "" $ext_terms($part) $ext_tracks($part) {} $full_nets $ext_extra
+foreach part {sn sp} far {nf pf} {
+    channel "" $ext_terms($part) $ext_tracks($far) {} $full_nets $ext_extra
 }
 
 # FULL TRACKS, SPINES AND PINS
 set x_left [expr {$ext_left - 2.0}]
 set x_right [expr {max($band_x2, $slices_right) + 1.0}]
-lassign $slice_tracks(0) sn0 sp0 ap0 an0
-foreach {table nets} [list $sn0 {VSS VDD VBN_S VBN_F} $sp0 {VBP_S VBP_F VDD} $ap0 {VDD CLR} $an0 {VSS VDD}] {
+lassign $slice_tracks(0) nf0 pf0 ap0 an0
+foreach {table nets} [list $nf0 {VSS VDD VBN_S VBN_F} $pf0 {VBP_S VBP_F VDD} $ap0 {VDD CLR} $an0 {VSS VDD}] {
     foreach net $nets { hline m3 [dict get $table $net] $x_left $x_right 0.17 }
 }
 foreach y $shield_ys { hline m3 $y $x_left $x_right 0.17 }
 # EN runs to the right edge of slice 0, so its slow and fast copies stay alike
 set en_end [expr {$x_slices + $position(0) * $pitch + $pitch}]
 foreach net {EN_S EN_F} {
-    foreach table [list $sn0 $sp0] { hline m3 [dict get $table $net] $x_left $en_end 0.17 }
+    foreach table [list $nf0 $pf0] { hline m3 [dict get $table $net] $x_left $en_end 0.17 }
 }
 
 # one n-well strip under each p row, ties included
@@ -796,9 +812,9 @@ grect nwell [expr {$x_slices - 0.2}] [expr {$ap_top + $well_depth(ap)}] [expr {$
 set spine_vss [expr {$x_left + 0.5}]
 set spine_vdd [expr {$x_left + 1.3}]
 vline m4 $spine_vss [dict get $an0 VSS] [lindex $shield_ys 1] 0.17
-foreach y [list [dict get $an0 VSS] [dict get $sn0 VSS] {*}$shield_ys] { via3 $spine_vss $y }
-vline m4 $spine_vdd [dict get $ap0 VDD] [dict get $sp0 VDD] 0.17
-foreach y [list [dict get $ap0 VDD] [dict get $an0 VDD] [dict get $sn0 VDD] [dict get $sp0 VDD]] { via3 $spine_vdd $y }
+foreach y [list [dict get $an0 VSS] [dict get $nf0 VSS] {*}$shield_ys] { via3 $spine_vss $y }
+vline m4 $spine_vdd [dict get $ap0 VDD] [dict get $pf0 VDD] 0.17
+foreach y [list [dict get $ap0 VDD] [dict get $an0 VDD] [dict get $nf0 VDD] [dict get $pf0 VDD]] { via3 $spine_vdd $y }
 
 # Port order follows the tdc_core subcircuit
 set ports {EN_S EN_F CLR VBN_S VBP_S VBN_F VBP_F}
@@ -806,9 +822,9 @@ foreach k {6 5 4 3 2 1 0} { lappend ports CATCH$k }
 foreach k {6 5 4 3 2 1 0} { lappend ports TS$k }
 foreach k {6 5 4 3 2 1 0} { lappend ports TF$k }
 lappend ports VDD VSS
-set edge_pins [dict create EN_S [dict get $sn0 EN_S] EN_F [dict get $sn0 EN_F] CLR [dict get $ap0 CLR] \
-    VBN_S [dict get $sn0 VBN_S] VBN_F [dict get $sn0 VBN_F] VBP_S [dict get $sp0 VBP_S] VBP_F [dict get $sp0 VBP_F] \
-    VDD [dict get $ap0 VDD] VSS [dict get $sn0 VSS]]
+set edge_pins [dict create EN_S [dict get $nf0 EN_S] EN_F [dict get $nf0 EN_F] CLR [dict get $ap0 CLR] \
+    VBN_S [dict get $nf0 VBN_S] VBN_F [dict get $nf0 VBN_F] VBP_S [dict get $pf0 VBP_S] VBP_F [dict get $pf0 VBP_F] \
+    VDD [dict get $ap0 VDD] VSS [dict get $nf0 VSS]]
 set number 1
 foreach net $ports {
     if {[dict exists $edge_pins $net]} {
