@@ -140,28 +140,24 @@ proc terminal {x y net} {
     lappend terminals [list [gx $x] [gy $y] $net]
 }
 
-proc finger {x kind w l nf columns gate {tie_gate 0}} {
+proc finger {x kind w l nf columns gate {twin 0}} {
     global gap
     set d [device $kind $w $l $nf]
     set first [dict get $d first]
     set pitch [dict get $d pitch]
     set center [expr {$x + $gap - $first}]
     set y [expr {-0.2 - [dict get $d pad_high]}]
-    place [dict get $d def] $center $y
+    if {$twin} {
+        twin_shapes $center $y
+    } else {
+        place [dict get $d def] $center $y
+    }
     set ::depth [expr {min($::depth, $y + [dict get $d well])}]
     set ::bottom [expr {min($::bottom, $y + [dict get $d bottom])}]
     set pad_low [expr {$y + [dict get $d pad_low]}]
     set pad_mid [expr {($pad_low - 0.2) / 2}]
     set via_y [expr {$pad_low - 0.31}]
-    if {$tie_gate} {
-        # gate joined to the last column by metal 1; the gate via and its stub stay, unconnected
-        rect m1 [expr {$x - 0.13}] [expr {$pad_mid - 0.115}] [expr {$x + 0.2}] [expr {$pad_mid + 0.115}]
-        set last [expr {$center + $first + $nf * $pitch}]
-        rect m1 [expr {$center + [dict get $d pad_right] - 0.1}] $pad_low [expr {$last + 0.115}] -0.2
-        rect m1 [expr {$last - 0.115}] $via_y [expr {$last + 0.115}] -0.2
-    } else {
-        rect m1 [expr {$x - 0.13}] $pad_low [expr {$center + [dict get $d pad_right] - 0.02}] -0.2
-    }
+    rect m1 [expr {$x - 0.13}] $pad_low [expr {$center + [dict get $d pad_right] - 0.02}] -0.2
     via1 $x $pad_mid
     terminal $x $pad_mid $gate
     for {set k 0} {$k <= $nf} {incr k} {
@@ -170,6 +166,19 @@ proc finger {x kind w l nf columns gate {tie_gate 0}} {
         terminal $cx $via_y [lindex $columns $k]
     }
     return [expr {$center + $first + $nf * $pitch + $gap}]
+}
+
+# Twin of the skew device (nfet 0.42/0.15, one finger) without its diffusion: the same gate poly,
+# contact pad and column metal, so it loads SB's wires as the skew device loads FB's, and is no
+# transistor. Shapes copied from the kit generator's cell, relative to its origin.
+proc twin_shapes {x y} {
+    foreach {layer x1 y1 x2 y2} {
+        poly -0.075 -0.495 0.075 0.165  poly -0.165 0.165 0.165 0.495  pc -0.085 0.245 0.085 0.415
+        li -0.165 0.245 0.165 0.415  mcon -0.085 0.245 0.085 0.415  m1 -0.145 0.215 0.145 0.445
+        m1 -0.335 -0.365 -0.105 0.055  m1 0.105 -0.365 0.335 0.055
+    } {
+        rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+    }
 }
 
 # Substrate or well tie, 1 um of tap under the top line, centred on x + 0.3
@@ -242,7 +251,7 @@ proc units {x units map tie_type tie_net {last_tie 0}} {
 set half s
 set depth 0
 set bottom 0
-proc row {cx top facing center_units center_width half_units maps tie_type tie_net} {
+proc row {cx top facing center_units center_width half_units maps tie_type tie_net {start 0.15}} {
     global half
     set ::depth -1.7
     set ::bottom -3.5
@@ -252,7 +261,7 @@ proc row {cx top facing center_units center_width half_units maps tie_type tie_n
         tie [expr {$center_width / 2.0 - 0.3}] $tie_type $tie_net
     } else {
         # 0.15 um ahead of the first tie, so it sits as far from the slow half as the last one from the fast
-        units 0.15 $center_units [dict get $maps c] $tie_type $tie_net
+        units $start $center_units [dict get $maps c] $tie_type $tie_net
     }
     set reach 0
     foreach h {s f} mirror {-1 1} {
@@ -276,12 +285,15 @@ proc channel {slice_center terms tracks partners full extra} {
     set spans [dict create]
     foreach t $terms {
         lassign $t x y net
+        # net@twin: a stub of net drawn as long as the stubs of its mirror twin
+        lassign [split $net @] net twin
         if {![dict exists $tracks $net]} { error "no track for $net" }
         set ty [dict get $tracks $net]
         # a net whose partner has a farther track gets stubs as long as the partner's
+        if {$twin eq "" && [dict exists $partners $net]} { set twin [dict get $partners $net] }
         set end $ty
-        if {[dict exists $partners $net] && [dict exists $tracks [dict get $partners $net]]} {
-            set tp [dict get $tracks [dict get $partners $net]]
+        if {$twin ne "" && [dict exists $tracks $twin]} {
+            set tp [dict get $tracks $twin]
             if {abs($tp - $y) > abs($ty - $y)} { set end $tp }
         }
         vline m2 $x $y $end 0.07
@@ -362,13 +374,15 @@ proc stage_maps {i} {
 
 # Switches next to the centre, tap inverter and buffer beside the output, then the control devices:
 # the fast stage's next to the switches and the slow stage's outside, so each stage's centroid is
-# the slice centre in both rows; a dummy closes each end.
+# the slice centre in both rows; a dummy closes each end. A control device is one tall finger a
+# side for the n stage (10 um of 20), two 8.5 um fingers for the p stage (17 of 34, latch-up
+# ties stay within reach); the rows get taller, not wider, and only far-side nets pay.
 set stage_n_units {
     {n 3.35 0.15 1 {OUT nb} IN} {n 3.35 0.15 1 {OUT nb} IN} {n 0.42 0.15 1 {n1 VSS} OUT}
     {n 1.5 0.5 1 {B VSS} OUT} {buffer OUT T}
     {n 3.35 0.15 1 {n1 VSS} IN} {n 3.35 0.15 1 {n1 VSS} IN}
     {n 3.35 0.15 1 {ne_d ne_s} NE} {n 3.35 0.15 1 {ne_d ne_s} NE}
-    {nl 5.0 0.82 2 {f.n1 f.n2 f.n1} VBN_F} {nl 5.0 0.82 2 {s.n1 s.n2 s.n1} VBN_S} {nl 5.0 0.82 1 {VSS VSS} VSS}
+    {nl 10.0 0.82 1 {f.n1 f.n2} VBN_F} {nl 10.0 0.82 1 {s.n1 s.n2} VBN_S} {nl 10.0 0.82 1 {VSS VSS} VSS}
 }
 set stage_p_units {
     {pl 4.0 0.35 3 {OUT p2 OUT p2} IN} {p 2.0 0.15 1 {OUT VDD} PD} {p 2.0 0.15 1 {OUT VDD} PD}
@@ -378,23 +392,25 @@ set stage_p_units {
 
 # Arbiter: the second tap inverter, the rising and the falling latch in each half, the output and
 # CLR inverter in the centre. K is the gate held at VDD on the slow side and at clr_b on the fast
-# side. The skew device sits in the fast half; its twin in the slow half has its gate tied to its
-# source, but keeps the gate via and stub on SB, so both inputs see the same wire.
+# side. The skew device sits in the fast half on FB; the slow half has its twin on SB.
 proc arbiter_maps {i} {
     set a "a$i."
     set maps [dict create]
-    dict set maps s [dict create B ${a}sb 2 ${a}s2 K VDD \
+    dict set maps s [dict create B ${a}sb 2 ${a}s2 K VDD@${a}clrb \
         rX ${a}rise.so rY ${a}rise.fo rn1 ${a}rise.n1 rn2 ${a}rise.n2 rn5 ${a}rise.n5 rH ${a}hit_rise \
         fX ${a}fall.so fY ${a}fall.fo fn1 ${a}fall.n1 fn2 ${a}fall.n2 fn5 ${a}fall.n5 fH ${a}hit_fall]
     dict set maps f [dict create B ${a}fb 2 ${a}f2 K ${a}clrb \
         rX ${a}rise.fo rY ${a}rise.so rn1 ${a}rise.n3 rn2 ${a}rise.n4 rn5 ${a}rise.n6 rH ${a}rise.n7 \
         fX ${a}fall.fo fY ${a}fall.so fn1 ${a}fall.n3 fn2 ${a}fall.n4 fn5 ${a}fall.n6 fH ${a}fall.n7]
     dict set maps c [dict create clrb ${a}clrb o1 ${a}o1 o2 ${a}o2 hr ${a}hit_rise hf ${a}hit_fall CATCH CATCH$i]
+    foreach h {s f} { dict set maps $h [dict merge [dict get $maps $h] [dict create o2 ${a}o2 CATCH CATCH$i]] }
     return $maps
 }
 
+# The output inverter is split in two fingers, one at each edge of the centre block, so SB and FB
+# have the same neighbour there.
 set arbiter_p_units {
-    {pl 1.5 0.35 1 {2 VDD} B}
+    {p 1.0 0.15 1 {CATCH VDD} o2} {pl 1.5 0.35 1 {2 VDD} B}
     {p 0.42 0.15 1 {rX VDD} 2} {pl 1 0.35 1 {rX VDD} rY} {p 0.42 0.15 1 {rX VDD} K}
     {p 0.42 0.15 1 {rn5 VDD} B} {p 0.84 0.15 1 {rH rn5} rY}
     {p 0.42 0.15 1 {fX VDD} B} {pl 1 0.35 1 {fX VDD} fY} {p 0.42 0.15 1 {fX VDD} K}
@@ -402,10 +418,10 @@ set arbiter_p_units {
 }
 set arbiter_p_center {
     {tie n VDD} {p 0.84 0.15 1 {clrb VDD} CLR} {p 0.84 0.15 1 {o1 VDD} hr} {p 0.84 0.15 1 {o2 o1} hf}
-    {p 2 0.15 1 {CATCH VDD} o2} {tie n VDD}
+    {tie n VDD}
 }
 set arbiter_n_units {
-    {n 0.75 0.35 1 {2 VSS} B} {skew {VSS VSS} B}
+    {n 0.5 0.15 1 {CATCH VSS} o2} {n 0.75 0.35 1 {2 VSS} B} {skew {VSS VSS} B}
     {nl 1 0.35 1 {rX rn1} rY} {n 1 0.35 1 {rn1 rn2} 2} {n 1 0.35 1 {rn2 VSS} K}
     {nl 1 0.15 1 {rH VSS} rY} {n 0.42 0.15 1 {rH VSS} B}
     {nl 1 0.35 1 {fX fn1} fY} {n 1 0.35 1 {fn1 fn2} B} {n 1 0.35 1 {fn2 VSS} K}
@@ -413,7 +429,7 @@ set arbiter_n_units {
 }
 set arbiter_n_center {
     {tie p VSS} {n 0.42 0.15 1 {clrb VSS} CLR} {n 0.42 0.15 1 {o2 VSS} hr} {n 0.42 0.15 1 {o2 VSS} hf}
-    {n 1 0.15 1 {CATCH VSS} o2} {tie p VSS}
+    {tie p VSS}
 }
 
 
@@ -425,8 +441,10 @@ set arbiter_n_center {
 set stage_maps1 [stage_maps 1]
 set arbiter_maps1 [arbiter_maps 1]
 set dry 1
-set arbiter_p_width [units 0.15 $arbiter_p_center [dict get $arbiter_maps1 c] n VDD]
-set arbiter_n_width [units 0.15 $arbiter_n_center [dict get $arbiter_maps1 c] p VSS]
+# The arbiter's centre gets 1 um of margin a side, away from SB and FB
+set center_pad 1.0
+set arbiter_p_width [expr {[units 0.15 $arbiter_p_center [dict get $arbiter_maps1 c] n VDD] + 2 * $center_pad}]
+set arbiter_n_width [expr {[units 0.15 $arbiter_n_center [dict get $arbiter_maps1 c] p VSS] + 2 * $center_pad}]
 set reach 0
 foreach {center_units width units tie_type tie_net maps} [list \
         tie 0.9 $stage_n_units p VSS $stage_maps1 tie 0.9 $stage_p_units n VDD $stage_maps1 \
@@ -451,8 +469,8 @@ foreach i {0 1 2 3 4 5 6} { set position($i) [lsearch $order $i] }
 set delta 1.2
 set post_out 2.0
 set post_in [list [expr {$post_out - $delta}] [expr {$post_out + $delta}]]
-set post_b 4.2
-set post_t 5.0
+set post_b 5.4
+set post_t 6.2
 
 # Rows and channels, bottom up (y of each row's top line, and of its first track). The stage rows
 # bring only the tap nets (and SB on the p side) to the channels facing the band; every other net
@@ -545,8 +563,8 @@ foreach i {0 1 2 3 4 5 6} {
         switch $part {
             sn { row $cx $sn_top 1 tie 0.9 $stage_n_units [stage_maps $i] p VSS }
             sp { row $cx $sp_top -1 tie 0.9 $stage_p_units [stage_maps $i] n VDD }
-            ap { row $cx $ap_top 1 $arbiter_p_center $arbiter_p_width $arbiter_p_units [arbiter_maps $i] n VDD }
-            an { row $cx $an_top 1 $arbiter_n_center $arbiter_n_width $arbiter_n_units [arbiter_maps $i] p VSS }
+            ap { row $cx $ap_top 1 $arbiter_p_center $arbiter_p_width $arbiter_p_units [arbiter_maps $i] n VDD [expr {0.15 + $center_pad}] }
+            an { row $cx $an_top 1 $arbiter_n_center $arbiter_n_width $arbiter_n_units [arbiter_maps $i] p VSS [expr {0.15 + $center_pad}] }
         }
         set terms($part) $terminals
         set well_depth($part) [expr {min([info exists well_depth($part)] ? $well_depth($part) : 0, $depth)}]
@@ -594,23 +612,26 @@ foreach i {0 1 2 3 4 5 6} {
 
     # arbiter jumpers between its two channels, on met4 clear of the posts
     set taken [list [expr {$cx - $post_b}] [expr {$cx + $post_b}] [expr {$cx - $post_t}] [expr {$cx + $post_t}]]
-    set ap_nets_here [lsort -unique [lmap t $terms(ap) {lindex $t 2}]]
+    set ap_nets_here [lsort -unique [lmap t $terms(ap) {lindex [split [lindex $t 2] @] 0}]]
     set an_xs [dict create]
-    foreach t $terms(an) { dict lappend an_xs [lindex $t 2] [lindex $t 0] }
+    foreach t $terms(an) { dict lappend an_xs [lindex [split [lindex $t 2] @] 0] [lindex $t 0] }
     set jumpers [list CATCH$i]
     foreach net [lsort [dict keys $an_xs]] {
-        if {$net in $ap_nets_here && $net ni {VDD VSS a$i.sb a$i.fb CATCH$i}} { lappend jumpers $net }
+        if {$net in $ap_nets_here && $net ni [list VDD VSS a$i.sb a$i.fb CATCH$i]} { lappend jumpers $net }
     }
     set done {}
     foreach net $jumpers {
         if {$net in $done} { continue }
         set partner [expr {[dict exists $partners $net] ? [dict get $partners $net] : $net}]
-        # nearest the centre first; a net without a partner stays inside the centre block
+        # nearest the centre first; a net without a partner stays inside the centre block, a pair
+        # outside it
         set candidates {}
         foreach step {0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4 0.5 -0.5 0.6 -0.6 0.7 -0.7 0.8 -0.8 1.0 -1.0 1.2 -1.2 1.5 -1.5} {
             foreach x [dict get $an_xs $net] {
                 set d [expr {$x - $cx + $step}]
-                if {$partner ne $net || abs($d) < $center_half} { lappend candidates $d }
+                if {($partner ne $net && abs($d) > $center_half + 1.0) || ($partner eq $net && abs($d) < $center_half)} {
+                    lappend candidates $d
+                }
             }
         }
         set candidates [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : 1}}}} $candidates]
@@ -636,6 +657,18 @@ foreach i {0 1 2 3 4 5 6} {
             vline m4 $x $bottom [dict get $track(an) $n] 0.17
             via3 $x [dict get $track(ap) $n]
             via3 $x [dict get $track(an) $n]
+        }
+    }
+
+    # met2 guards at both edges of the arbiter's centre block, on the supply of the row, so SB and
+    # FB see the same neighbour rather than different centre nets
+    foreach part {ap an} supply {VDD VSS} top [list $ap_top $an_top] {
+        set ty [dict get $track($part) $supply]
+        set last [tcl::mathfunc::max {*}[dict values $track($part)]]
+        foreach side {-1 1} {
+            set gx [expr {$cx + $side * ($arbiter_n_width / 2.0 - $center_pad / 2.0)}]
+            vline m2 $gx [expr {$top - 0.2}] [expr {$last + 0.3}] 0.07
+            via2 $gx $ty
         }
     }
 
