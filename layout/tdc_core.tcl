@@ -466,11 +466,11 @@ foreach i {0 1 2 3 4 5 6} { set position($i) [lsearch $order $i] }
 # the mirror): the output post of the tap, the two input posts (one is fed from the left, one from
 # the right), SB, and the buffer output going down to its pin.
 # Posts stay clear of the arbiter's centre block, the one part of a slice that is not mirrored.
-set delta 1.2
-set post_out 2.0
+set delta 1.8
+set post_out 2.5
 set post_in [list [expr {$post_out - $delta}] [expr {$post_out + $delta}]]
-set post_b 5.4
-set post_t 6.2
+set post_b 6.1
+set post_t 6.9
 
 # Rows and channels, bottom up (y of each row's top line, and of its first track). The stage rows
 # bring only the tap nets (and SB on the p side) to the channels facing the band; every other net
@@ -486,13 +486,13 @@ set an_base [expr {$an_top + 1.0}]
 set nf_nets {T B f.n1 s.n1 f.n2 s.n2 n3 EN_F EN_S VBN_F VBN_S VDD VSS}
 set nf_base [expr {$an_base + ([llength $an_nets] - 1 + [llength $nf_nets] - 1) * $pitch_track + 1.0}]
 set sn_top [expr {$nf_base + 0.8 - $bottom_sn}]
-set sn_nets {IN OUT}
+set sn_nets {IN - OUT}
 set sn_base [expr {$sn_top + 1.0}]
 set band_pitch 2.0
 set band_base [expr {$sn_base + ([llength $sn_nets] - 1) * $pitch_track + $band_pitch}]
 set band_rows {shield S.fwd S.bwd F.bwd F.fwd shield}
 set sp_base [expr {$band_base + ([llength $band_rows] - 1) * $band_pitch + $band_pitch}]
-set sp_nets {OUT IN B}
+set sp_nets {OUT - IN B}
 set sp_top [expr {$sp_base + ([llength $sp_nets] - 1) * $pitch_track + 1.0}]
 set pf_nets {f.p1 s.p1 f.p2 s.p2 EN_F EN_S VBP_F VBP_S VDD}
 set pf_base [expr {$sp_top - $bottom_sp + 0.8}]
