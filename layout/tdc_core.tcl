@@ -372,21 +372,25 @@ proc stage_maps {i} {
     return $maps
 }
 
-# Switches next to the centre, tap inverter and buffer beside the output, then the control devices:
-# the fast stage's next to the switches and the slow stage's outside, so each stage's centroid is
-# the slice centre in both rows; a dummy closes each end. A control device is one tall finger a
-# side for the n stage (10 um of 20), two 8.5 um fingers for the p stage (17 of 34, latch-up
-# ties stay within reach); the rows get taller, not wider, and only far-side nets pay.
+# Stage rows: switches next to the centre, tap inverter and buffer beside the output. Control rows:
+# the fast stage's device next to the centre and the slow stage's outside, so each stage's centroid
+# is the slice centre, with a dummy at each end. A control device is one tall finger a side for
+# the n stage (10 um of 20) and two 8.5 um fingers for the p stage (17 of 34, so latch-up ties stay
+# within reach): the control rows get taller, not wider.
 set stage_n_units {
     {n 3.35 0.15 1 {OUT nb} IN} {n 3.35 0.15 1 {OUT nb} IN} {n 0.42 0.15 1 {n1 VSS} OUT}
     {n 1.5 0.5 1 {B VSS} OUT} {buffer OUT T}
     {n 3.35 0.15 1 {n1 VSS} IN} {n 3.35 0.15 1 {n1 VSS} IN}
     {n 3.35 0.15 1 {ne_d ne_s} NE} {n 3.35 0.15 1 {ne_d ne_s} NE}
+}
+set stage_cn_units {
     {nl 10.0 0.82 1 {f.n1 f.n2} VBN_F} {nl 10.0 0.82 1 {s.n1 s.n2} VBN_S} {nl 10.0 0.82 1 {VSS VSS} VSS}
 }
 set stage_p_units {
     {pl 4.0 0.35 3 {OUT p2 OUT p2} IN} {p 2.0 0.15 1 {OUT VDD} PD} {p 2.0 0.15 1 {OUT VDD} PD}
     {p 0.42 0.15 1 {p1 VDD} OUT} {pl 3 0.4 1 {B VDD} OUT} {pl 4.3 0.35 2 {VDD p1 VDD} IN}
+}
+set stage_cp_units {
     {pl 8.5 0.5 2 {f.p1 f.p2 f.p1} VBP_F} {pl 8.5 0.5 2 {s.p1 s.p2 s.p1} VBP_S} {pl 8.5 0.5 1 {VDD VDD} VDD}
 }
 
@@ -434,9 +438,10 @@ set arbiter_n_center {
 
 
 # FLOORPLAN
-# Bottom to top: arbiter p row and channel, arbiter n row and channel, stage n row and channel, the
-# band of tap wires, stage p channel and the stage p row facing down. Every slice is mirrored about
-# its centre line, slow half left, fast half right.
+# Bottom to top: two tiers of arbiters (slices at even positions in the lower tier, odd in the
+# upper, so an arbiter may be wider than a slice), the row of n control devices, the stage n row,
+# the band of tap wires, the stage p row and the row of p control devices. Every slice is mirrored
+# about its centre line, slow half left, fast half right.
 
 set stage_maps1 [stage_maps 1]
 set arbiter_maps1 [arbiter_maps 1]
@@ -445,47 +450,57 @@ set dry 1
 set center_pad 1.0
 set arbiter_p_width [expr {[units 0.15 $arbiter_p_center [dict get $arbiter_maps1 c] n VDD] + 2 * $center_pad}]
 set arbiter_n_width [expr {[units 0.15 $arbiter_n_center [dict get $arbiter_maps1 c] p VSS] + 2 * $center_pad}]
-set reach 0
-foreach {center_units width units tie_type tie_net maps} [list \
-        tie 0.9 $stage_n_units p VSS $stage_maps1 tie 0.9 $stage_p_units n VDD $stage_maps1 \
-        $arbiter_p_center $arbiter_p_width $arbiter_p_units n VDD $arbiter_maps1 \
-        $arbiter_n_center $arbiter_n_width $arbiter_n_units p VSS $arbiter_maps1] {
-    set r [row 0 0 1 $center_units $width $units $maps $tie_type $tie_net]
-    puts "row reach $r (centre $width), bottom $bottom"
-    lappend bottoms $bottom
-    set reach [expr {max($reach, $r)}]
+foreach {part center_units width units tie_type tie_net maps} [list \
+        sn tie 0.9 $stage_n_units p VSS $stage_maps1 sp tie 0.9 $stage_p_units n VDD $stage_maps1 \
+        cn tie 0.9 $stage_cn_units p VSS $stage_maps1 cp tie 0.9 $stage_cp_units n VDD $stage_maps1 \
+        ap $arbiter_p_center $arbiter_p_width $arbiter_p_units n VDD $arbiter_maps1 \
+        an $arbiter_n_center $arbiter_n_width $arbiter_n_units p VSS $arbiter_maps1] {
+    set reach($part) [row 0 0 1 $center_units $width $units $maps $tie_type $tie_net]
+    set bottom_of($part) $bottom
+    puts "row $part reach $reach($part), bottom $bottom"
 }
 set dry 0
 
-# Slice pitch: the widest row and 0.6 um between the end ties of neighbouring slices
-set pitch [expr {ceil((2 * $reach + 0.6) * 10) / 10.0}]
-set order {0 6 1 5 2 4 3}
-foreach i {0 1 2 3 4 5 6} { set position($i) [lsearch $order $i] }
-
 # Vertical posts on met4, as offsets from the slice centre towards the slow side (the fast side is
 # the mirror): the output post of the tap, the two input posts (one is fed from the left, one from
-# the right), SB, and the buffer output going down to its pin.
-# Posts stay clear of the arbiter's centre block, the one part of a slice that is not mirrored.
+# the right), SB, and the buffer output going down to its pin. Posts stay clear of the arbiter's
+# centre block, the one part of a slice that is not mirrored.
 set delta 1.8
 set post_out 2.5
 set post_in [list [expr {$post_out - $delta}] [expr {$post_out + $delta}]]
 set post_b 6.1
 set post_t 6.9
+# jumpers of the control nets between the control rows' channels and the stage rows' far channels
+set post_ctl [dict create n1 1.0 n2 1.8 p1 1.0 p2 1.8]
+
+# Slice pitch: the widest stage row and 0.6 um between the end ties of neighbouring slices, and room
+# for the other tier's posts between two arbiters of one tier
+set stage_reach [expr {max($reach(sn), $reach(sp), $reach(cn), $reach(cp))}]
+set arbiter_reach [expr {max($reach(ap), $reach(an))}]
+set pitch [expr {ceil(max(2 * $stage_reach + 0.6, $arbiter_reach + $post_t + 0.8) * 10) / 10.0}]
+set order {0 6 1 5 2 4 3}
+foreach i {0 1 2 3 4 5 6} { set position($i) [lsearch $order $i] }
 
 # Rows and channels, bottom up (y of each row's top line, and of its first track). The stage rows
 # bring only the tap nets (and SB on the p side) to the channels facing the band; every other net
 # goes to a channel on the far side of its row, so the tap stubs stay short.
-lassign $bottoms bottom_sn bottom_sp
 set pitch_track 0.7
-set ap_top 3.6
 set ap_nets {VDD CLR o1 {rn5} {fn5} rso rfo fso ffo hit_rise rn7 hit_fall fn7 clrb o2 CATCH {s2} {sb}}
-set ap_base [expr {$ap_top + 1.0}]
-set an_top [expr {$ap_base + ([llength $ap_nets] - 1) * $pitch_track + 3.0}]
 set an_nets {VSS VDD CLR rn1 rn2 fn1 fn2 rso rfo fso ffo hit_rise rn7 hit_fall fn7 clrb o2 CATCH s2 sb}
-set an_base [expr {$an_top + 1.0}]
-set nf_nets {T B f.n1 s.n1 f.n2 s.n2 n3 EN_F EN_S VBN_F VBN_S VDD VSS}
-set nf_base [expr {$an_base + ([llength $an_nets] - 1 + [llength $nf_nets] - 1) * $pitch_track + 1.0}]
-set sn_top [expr {$nf_base + 0.8 - $bottom_sn}]
+set y 3.6
+foreach tier {0 1} {
+    set ap_top($tier) $y
+    set ap_base($tier) [expr {$y + 1.0}]
+    set an_top($tier) [expr {$ap_base($tier) + ([llength $ap_nets] - 1) * $pitch_track + 3.0}]
+    set an_base($tier) [expr {$an_top($tier) + 1.0}]
+    set y [expr {$an_base($tier) + ([llength $an_nets] - 1) * $pitch_track + 1.0 - $bottom_of(ap) + 0.5}]
+}
+set cn_nets {VSS VBN_F VBN_S s.n1 f.n1 s.n2 f.n2}
+set cn_top [expr {$y - 0.5 - $bottom_of(cn)}]
+set cn_base [expr {$cn_top + 1.0}]
+set nf_nets {T B f.n1 s.n1 f.n2 s.n2 n3 EN_F EN_S VDD VSS}
+set nf_base [expr {$cn_base + ([llength $cn_nets] - 1 + [llength $nf_nets] - 1) * $pitch_track + 1.0}]
+set sn_top [expr {$nf_base + 0.8 - $bottom_of(sn)}]
 set sn_nets {IN - OUT}
 set sn_base [expr {$sn_top + 1.0}]
 set band_pitch 2.0
@@ -494,10 +509,13 @@ set band_rows {shield S.fwd S.bwd F.bwd F.fwd shield}
 set sp_base [expr {$band_base + ([llength $band_rows] - 1) * $band_pitch + $band_pitch}]
 set sp_nets {OUT - IN B}
 set sp_top [expr {$sp_base + ([llength $sp_nets] - 1) * $pitch_track + 1.0}]
-set pf_nets {f.p1 s.p1 f.p2 s.p2 EN_F EN_S VBP_F VBP_S VDD}
-set pf_base [expr {$sp_top - $bottom_sp + 0.8}]
-set core_top [expr {$pf_base + ([llength $pf_nets] - 1) * $pitch_track + 1.0}]
-puts "rows: ap $ap_top an $an_top nf $nf_base sn $sn_top band $band_base sp $sp_base..$sp_top pf $pf_base"
+set pf_nets {f.p1 s.p1 f.p2 s.p2 EN_F EN_S VDD}
+set pf_base [expr {$sp_top - $bottom_of(sp) + 0.8}]
+set cp_nets {VDD VBP_F VBP_S s.p1 f.p1 s.p2 f.p2}
+set cp_base [expr {$pf_base + ([llength $pf_nets] - 1 + [llength $cp_nets] - 1) * $pitch_track + 1.0}]
+set cp_top [expr {$cp_base + 1.0}]
+set core_top [expr {$cp_top - $bottom_of(cp) + 0.5}]
+puts "rows: arbiters $ap_top(0) $ap_top(1) cn $cn_top nf $nf_base sn $sn_top band $band_base sp $sp_top pf $pf_base cp $cp_top top $core_top"
 
 # Track tables of one slice: pairs share a row, slow net on the left, fast net on the right
 proc tracks_of {base names table {pitch 0.7}} {
@@ -555,35 +573,44 @@ proc m4_free {x taken} {
 # SLICES
 foreach i {0 1 2 3 4 5 6} {
     set cx [expr {$x_slices + $position($i) * $pitch + $pitch / 2.0}]
+    set tier [expr {$position($i) % 2}]
     set names [slice_names $i]
     set partners [slice_partners $i]
+    set start [expr {0.15 + $center_pad}]
 
-    foreach part {sn sp ap an} {
+    foreach part {sn sp cn cp ap an} {
         set terminals {}
+        set maps [stage_maps $i]
         switch $part {
-            sn { row $cx $sn_top 1 tie 0.9 $stage_n_units [stage_maps $i] p VSS }
-            sp { row $cx $sp_top -1 tie 0.9 $stage_p_units [stage_maps $i] n VDD }
-            ap { row $cx $ap_top 1 $arbiter_p_center $arbiter_p_width $arbiter_p_units [arbiter_maps $i] n VDD [expr {0.15 + $center_pad}] }
-            an { row $cx $an_top 1 $arbiter_n_center $arbiter_n_width $arbiter_n_units [arbiter_maps $i] p VSS [expr {0.15 + $center_pad}] }
+            sn { row $cx $sn_top 1 tie 0.9 $stage_n_units $maps p VSS }
+            sp { row $cx $sp_top -1 tie 0.9 $stage_p_units $maps n VDD }
+            cn { row $cx $cn_top 1 tie 0.9 $stage_cn_units $maps p VSS }
+            cp { row $cx $cp_top -1 tie 0.9 $stage_cp_units $maps n VDD }
+            ap { row $cx $ap_top($tier) 1 $arbiter_p_center $arbiter_p_width $arbiter_p_units [arbiter_maps $i] n VDD $start }
+            an { row $cx $an_top($tier) 1 $arbiter_n_center $arbiter_n_width $arbiter_n_units [arbiter_maps $i] p VSS $start }
         }
         set terms($part) $terminals
         set well_depth($part) [expr {min([info exists well_depth($part)] ? $well_depth($part) : 0, $depth)}]
-        set track($part) [tracks_of [set ${part}_base] [set ${part}_nets] $names]
     }
+    set track(ap) [tracks_of $ap_base($tier) $ap_nets $names]
+    set track(an) [tracks_of $an_base($tier) $an_nets $names]
+    set track(sn) [tracks_of $sn_base $sn_nets $names]
+    set track(sp) [tracks_of $sp_base $sp_nets $names]
+    set track(cn) [tracks_of $cn_base $cn_nets $names]
+    set track(cp) [tracks_of $cp_base $cp_nets $names -0.7]
+    set track(nf) [tracks_of $nf_base $nf_nets $names -0.7]
+    set track(pf) [tracks_of $pf_base $pf_nets $names]
     set previous [expr {($i + 6) % 7}]
     set near [list S$i F$i S$previous F$previous]
-    foreach part {sn sp} far {nf pf} pitch_far {-0.7 0.7} {
+    foreach part {sn sp} far {nf pf} {
         if {$part eq "sp"} { lappend near a$i.sb a$i.fb }
         set terms($far) [lmap t $terms($part) { expr {[lindex $t 2] in $near ? [continue] : $t} }]
         set terms($part) [lmap t $terms($part) { expr {[lindex $t 2] in $near ? $t : [continue]} }]
-        set track($far) [tracks_of [set ${far}_base] [set ${far}_nets] $names $pitch_far]
     }
+    foreach part {ap an sn sp cn cp nf pf} { set extra($part) [dict create] }
 
     # posts of the stage
-    set extra(sn) [dict create]
-    set extra(sp) [dict create]
-    foreach part {ap an nf pf} { set extra($part) [dict create] }
-    foreach side {-1 1} ring {S F} a "a$i.sb a$i.fb" t "TS$i TF$i" {
+    foreach side {-1 1} ring {S F} a "a$i.sb a$i.fb" t "TS$i TF$i" h {s f} {
         set out [expr {$cx + $side * $post_out}]
         set ins [lmap d $post_in {expr {$cx + $side * $d}}]
         set b [expr {$cx + $side * $post_b}]
@@ -607,7 +634,19 @@ foreach i {0 1 2 3 4 5 6} {
         vline m4 $tx [dict get $track(nf) $t] 0 0.17
         via3 $tx [dict get $track(nf) $t]
         set pin($t) $tx
-        set slice_posts($i,$ring) [list $out {*}$ins $b]
+
+        # control nets between the control rows and the stage rows
+        foreach {name d} $post_ctl {
+            set net $h$i.$name
+            set x [expr {$cx + $side * $d}]
+            set pair [expr {[string index $name 0] eq "n" ? {cn nf} : {pf cp}}]
+            lassign $pair low high
+            vline m4 $x [dict get $track($low) $net] [dict get $track($high) $net] 0.17
+            foreach part $pair {
+                via3 $x [dict get $track($part) $net]
+                dict lappend extra($part) $net $x
+            }
+        }
     }
 
     # arbiter jumpers between its two channels, on met4 clear of the posts
@@ -662,7 +701,7 @@ foreach i {0 1 2 3 4 5 6} {
 
     # met2 guards at both edges of the arbiter's centre block, on the supply of the row, so SB and
     # FB see the same neighbour rather than different centre nets
-    foreach part {ap an} supply {VDD VSS} top [list $ap_top $an_top] {
+    foreach part {ap an} supply {VDD VSS} top [list $ap_top($tier) $an_top($tier)] {
         set ty [dict get $track($part) $supply]
         set last [tcl::mathfunc::max {*}[dict values $track($part)]]
         foreach side {-1 1} {
@@ -672,12 +711,13 @@ foreach i {0 1 2 3 4 5 6} {
         }
     }
 
-    foreach part {ap an sn sp nf pf} {
+    foreach part {ap an sn sp cn cp nf pf} {
         set full $full_nets
         if {$part eq "ap"} { lappend full CLR }
         channel $cx $terms($part) $track($part) $partners $full $extra($part)
     }
-    set slice_tracks($i) [list $track(nf) $track(pf) $track(ap) $track(an)]
+    set slice_tracks($i) [list $track(nf) $track(pf) $track(cn) $track(cp)]
+    set tier_tracks($tier) [list $track(ap) $track(an)]
 }
 set slices_right [expr {$x_slices + 7 * $pitch}]
 
@@ -727,7 +767,7 @@ foreach ring {S F} side {-1 1} {
     foreach hop $placed {
         lassign $hop k row x1 x2 out in
         set y [dict get $band_y $ring.$row]
-        hline m3 $y $x1 $x2 0.17
+        hline m3 $y $x1 $x2 0.15
         via3 $out $y
         via3 $in $y
         netlabel $ring$k $x1 $y m3
@@ -747,7 +787,7 @@ dict for {name spans} $segments {
     foreach fill $fills {
         lassign $fill x1 x2
         if {$x2 - $x1 < 0.6} { continue }
-        hline m3 $y $x1 $x2 0.17
+        hline m3 $y $x1 $x2 0.15
         switch $name {
             S.fwd { vline m3 [expr {$x1 + 0.2}] $y [lindex $shield_ys 0] 0.17 }
             F.fwd { vline m3 [expr {$x1 + 0.2}] $y [lindex $shield_ys 1] 0.17 }
@@ -787,15 +827,18 @@ foreach h {s f} ring {S F} {
     lappend ext_sn_units [list n 0.65 0.15 1 [list ${p}enb VSS] EN_$ring] [list n 1.0 0.15 1 [list ${p}enp VSS] ${p}enb] \
         [list nl 2.05 0.82 2 [list ${p}enb ${p}enb ${p}enb] VBN_$ring]
     lappend ext_sp_units [list p 1.3 0.15 1 [list ${p}enb VDD] EN_$ring] [list p 2.0 0.15 1 [list ${p}enp VDD] ${p}enb] \
-        [list pl 8.5 0.5 2 [list ${p}enp ${p}enp ${p}enp] VBP_$ring]
+        [list pl 4.25 0.5 4 [list ${p}enp ${p}enp ${p}enp ${p}enp ${p}enp] VBP_$ring]
 }
-lassign $slice_tracks(0) nf0 pf0
+lassign $slice_tracks(0) nf0 pf0 cn0 cp0
 set ext_tracks(nf) [dict create s0.enb [dict get $nf0 s0.n2] s0.enp [dict get $nf0 f0.n2] \
     f0.enb [dict get $nf0 s0.n1] f0.enp [dict get $nf0 f0.n1]]
 set ext_tracks(pf) [dict create s0.enb [dict get $pf0 s0.p1] s0.enp [dict get $pf0 f0.p1] \
     f0.enb [dict get $pf0 s0.p2] f0.enp [dict get $pf0 f0.p2]]
-foreach net {VSS VDD VBN_S VBN_F EN_S EN_F} { dict set ext_tracks(nf) $net [dict get $nf0 $net] }
-foreach net {VDD VBP_S VBP_F EN_S EN_F} { dict set ext_tracks(pf) $net [dict get $pf0 $net] }
+foreach net {VSS VDD EN_S EN_F} { dict set ext_tracks(nf) $net [dict get $nf0 $net] }
+foreach net {VDD EN_S EN_F} { dict set ext_tracks(pf) $net [dict get $pf0 $net] }
+# the control gates reach the bias tracks of the control rows' channels, just beyond
+foreach net {VBN_S VBN_F} { dict set ext_tracks(nf) $net [dict get $cn0 $net] }
+foreach net {VBP_S VBP_F} { dict set ext_tracks(pf) $net [dict get $cp0 $net] }
 set ext_left $ext_right
 foreach part {sn sp} top [list $sn_top $sp_top] facing {1 -1} type {p n} net {VSS VDD} {
     set terminals {}
@@ -827,8 +870,11 @@ foreach part {sn sp} far {nf pf} {
 # FULL TRACKS, SPINES AND PINS
 set x_left [expr {$ext_left - 2.0}]
 set x_right [expr {max($band_x2, $slices_right) + 1.0}]
-lassign $slice_tracks(0) nf0 pf0 ap0 an0
-foreach {table nets} [list $nf0 {VSS VDD VBN_S VBN_F} $pf0 {VBP_S VBP_F VDD} $ap0 {VDD CLR} $an0 {VSS VDD}] {
+lassign $slice_tracks(0) nf0 pf0 cn0 cp0
+lassign $tier_tracks(0) ap0 an0
+lassign $tier_tracks(1) ap1 an1
+foreach {table nets} [list $nf0 {VSS VDD} $pf0 {VDD} $cn0 {VSS VBN_S VBN_F} $cp0 {VDD VBP_S VBP_F} \
+        $ap0 {VDD CLR} $an0 {VSS VDD} $ap1 {VDD CLR} $an1 {VSS VDD}] {
     foreach net $nets { hline m3 [dict get $table $net] $x_left $x_right 0.17 }
 }
 foreach y $shield_ys { hline m3 $y $x_left $x_right 0.17 }
@@ -840,14 +886,25 @@ foreach net {EN_S EN_F} {
 
 # one n-well strip under each p row, ties included
 grect nwell [expr {$ext_left - 0.2}] [expr {$sp_top - 0.1}] [expr {$slices_right + 0.2}] [expr {$sp_top - $well_depth(sp)}]
-grect nwell [expr {$x_slices - 0.2}] [expr {$ap_top + $well_depth(ap)}] [expr {$slices_right + 0.2}] [expr {$ap_top + 0.1}]
+grect nwell [expr {$x_slices - 0.2}] [expr {$cp_top - 0.1}] [expr {$slices_right + 0.2}] [expr {$cp_top - $well_depth(cp)}]
+# the arbiters reach past the slices at both ends
+foreach tier {0 1} first {0 1} last {6 5} {
+    set x1 [expr {$x_slices + ($first + 0.5) * $pitch - $reach(ap) - 0.2}]
+    set x2 [expr {$x_slices + ($last + 0.5) * $pitch + $reach(ap) + 0.2}]
+    grect nwell $x1 [expr {$ap_top($tier) + $well_depth(ap)}] $x2 [expr {$ap_top($tier) + 0.1}]
+}
 
+# supply and CLR spines on met4 at the left edge
 set spine_vss [expr {$x_left + 0.5}]
 set spine_vdd [expr {$x_left + 1.3}]
+set spine_clr [expr {$x_left + 2.1}]
 vline m4 $spine_vss [dict get $an0 VSS] [lindex $shield_ys 1] 0.17
-foreach y [list [dict get $an0 VSS] [dict get $nf0 VSS] {*}$shield_ys] { via3 $spine_vss $y }
-vline m4 $spine_vdd [dict get $ap0 VDD] [dict get $pf0 VDD] 0.17
-foreach y [list [dict get $ap0 VDD] [dict get $an0 VDD] [dict get $nf0 VDD] [dict get $pf0 VDD]] { via3 $spine_vdd $y }
+foreach y [list [dict get $an0 VSS] [dict get $an1 VSS] [dict get $cn0 VSS] [dict get $nf0 VSS] {*}$shield_ys] { via3 $spine_vss $y }
+vline m4 $spine_vdd [dict get $ap0 VDD] [dict get $cp0 VDD] 0.17
+foreach y [list [dict get $ap0 VDD] [dict get $an0 VDD] [dict get $ap1 VDD] [dict get $an1 VDD] \
+        [dict get $nf0 VDD] [dict get $pf0 VDD] [dict get $cp0 VDD]] { via3 $spine_vdd $y }
+vline m4 $spine_clr [dict get $ap0 CLR] [dict get $ap1 CLR] 0.17
+foreach y [list [dict get $ap0 CLR] [dict get $ap1 CLR]] { via3 $spine_clr $y }
 
 # Port order follows the tdc_core subcircuit
 set ports {EN_S EN_F CLR VBN_S VBP_S VBN_F VBP_F}
@@ -856,7 +913,7 @@ foreach k {6 5 4 3 2 1 0} { lappend ports TS$k }
 foreach k {6 5 4 3 2 1 0} { lappend ports TF$k }
 lappend ports VDD VSS
 set edge_pins [dict create EN_S [dict get $nf0 EN_S] EN_F [dict get $nf0 EN_F] CLR [dict get $ap0 CLR] \
-    VBN_S [dict get $nf0 VBN_S] VBN_F [dict get $nf0 VBN_F] VBP_S [dict get $pf0 VBP_S] VBP_F [dict get $pf0 VBP_F] \
+    VBN_S [dict get $cn0 VBN_S] VBN_F [dict get $cn0 VBN_F] VBP_S [dict get $cp0 VBP_S] VBP_F [dict get $cp0 VBP_F] \
     VDD [dict get $ap0 VDD] VSS [dict get $nf0 VSS]]
 set number 1
 foreach net $ports {
