@@ -372,23 +372,24 @@ proc stage_maps {i} {
     return $maps
 }
 
-# Stage rows: switches next to the centre, tap inverter and buffer beside the output. Control rows:
+# Stage rows: the input-only switches next to the centre, then the switch with input and output,
+# the keeper, tap inverter and buffer on the output; so both tap tracks stay short. Control rows:
 # the fast stage's device next to the centre and the slow stage's outside, so each stage's centroid
 # is the slice centre, with a dummy at each end. A control device is one tall finger a side for
 # the n stage (10 um of 20) and two 8.5 um fingers for the p stage (17 of 34, so latch-up ties stay
 # within reach): the control rows get taller, not wider.
 set stage_n_units {
-    {n 3.35 0.15 1 {OUT nb} IN} {n 3.35 0.15 1 {OUT nb} IN} {n 0.42 0.15 1 {n1 VSS} OUT}
-    {n 1.5 0.5 1 {B VSS} OUT} {buffer OUT T}
-    {n 3.35 0.15 1 {n1 VSS} IN} {n 3.35 0.15 1 {n1 VSS} IN}
+    {n 3.35 0.15 1 {VSS n1} IN} {n 3.35 0.15 1 {n1 VSS} IN}
+    {n 3.35 0.15 1 {nb OUT} IN} {n 3.35 0.15 1 {OUT nb} IN} {n 0.42 0.15 1 {VSS n1} OUT}
+    {n 1.5 0.5 1 {VSS B} OUT} {buffer OUT T}
     {n 3.35 0.15 1 {ne_d ne_s} NE} {n 3.35 0.15 1 {ne_d ne_s} NE}
 }
 set stage_cn_units {
     {nl 10.0 0.82 1 {f.n1 f.n2} VBN_F} {nl 10.0 0.82 1 {s.n1 s.n2} VBN_S} {nl 10.0 0.82 1 {VSS VSS} VSS}
 }
 set stage_p_units {
-    {pl 4.0 0.35 3 {OUT p2 OUT p2} IN} {p 2.0 0.15 1 {OUT VDD} PD} {p 2.0 0.15 1 {OUT VDD} PD}
-    {p 0.42 0.15 1 {p1 VDD} OUT} {pl 3 0.4 1 {B VDD} OUT} {pl 4.3 0.35 2 {VDD p1 VDD} IN}
+    {pl 4.3 0.35 2 {VDD p1 VDD} IN} {pl 4.0 0.35 3 {p2 OUT p2 OUT} IN} {p 2.0 0.15 1 {OUT VDD} PD}
+    {p 2.0 0.15 1 {OUT VDD} PD} {p 0.42 0.15 1 {p1 VDD} OUT} {pl 3 0.4 1 {B VDD} OUT}
 }
 set stage_cp_units {
     {pl 8.5 0.5 2 {f.p1 f.p2 f.p1} VBP_F} {pl 8.5 0.5 2 {s.p1 s.p2 s.p1} VBP_S} {pl 8.5 0.5 1 {VDD VDD} VDD}
