@@ -504,7 +504,7 @@ set nf_base [expr {$cn_base + ([llength $cn_nets] - 1 + [llength $nf_nets] - 1) 
 set sn_top [expr {$nf_base + 0.8 - $bottom_of(sn)}]
 set sn_nets {IN - OUT}
 set sn_base [expr {$sn_top + 1.0}]
-set band_pitch 2.0
+set band_pitch 1.7
 set band_base [expr {$sn_base + ([llength $sn_nets] - 1) * $pitch_track + $band_pitch}]
 set band_rows {shield S.fwd S.bwd F.bwd F.fwd shield}
 set sp_base [expr {$band_base + ([llength $band_rows] - 1) * $band_pitch + $band_pitch}]
