@@ -248,7 +248,7 @@ proc units {x units map tie_type tie_net {last_tie 0}} {
 # A row: centre units (unmirrored, centred on cx), then the slow half drawn leftwards and the fast
 # half rightwards, each from the centre's edge. Centre units "tie" stand for one tie on the centre.
 # Returns the row's half width.
-set half s
+set half c
 set depth 0
 set bottom 0
 proc row {cx top facing center_units center_width half_units maps tie_type tie_net {start 0.15}} {
@@ -327,16 +327,6 @@ proc channel {slice_center terms tracks partners full extra} {
         netlabel $net $x1 [dict get $tracks $net] m3
     }
     return $spans
-}
-
-proc track_table {base nets {pitch 0.7}} {
-    set tracks [dict create]
-    set k 0
-    foreach net $nets {
-        dict set tracks $net [expr {$base + $k * $pitch}]
-        incr k
-    }
-    return $tracks
 }
 
 # CIRCUIT
@@ -458,7 +448,6 @@ foreach {part center_units width units tie_type tie_net maps} [list \
         an $arbiter_n_center $arbiter_n_width $arbiter_n_units p VSS $arbiter_maps1] {
     set reach($part) [row 0 0 1 $center_units $width $units $maps $tie_type $tie_net]
     set bottom_of($part) $bottom
-    puts "row $part reach $reach($part), bottom $bottom"
 }
 set dry 0
 
