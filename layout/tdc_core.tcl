@@ -611,11 +611,11 @@ foreach i {0 1 2 3 4 5 6} {
         }
         foreach part {ap an nf sp} { dict lappend extra($part) $a $b }
         dict lappend extra(nf) $t $tx
-        vline m4 $out [dict get $track(sn) $ring$i] [dict get $track(sp) $ring$i] 0.17
+        vline m4 $out [dict get $track(sn) $ring$i] [dict get $track(sp) $ring$i] 0.15
         via3 $out [dict get $track(sn) $ring$i]
         via3 $out [dict get $track(sp) $ring$i]
         foreach x $ins {
-            vline m4 $x [dict get $track(sn) $ring$previous] [dict get $track(sp) $ring$previous] 0.17
+            vline m4 $x [dict get $track(sn) $ring$previous] [dict get $track(sp) $ring$previous] 0.15
             via3 $x [dict get $track(sn) $ring$previous]
             via3 $x [dict get $track(sp) $ring$previous]
         }
