@@ -491,13 +491,13 @@ set cn_base [expr {$cn_top + 1.0}]
 set nf_nets {T B f.n1 s.n1 f.n2 s.n2 n3 EN_F EN_S VDD VSS}
 set nf_base [expr {$cn_base + ([llength $cn_nets] - 1 + [llength $nf_nets] - 1) * $pitch_track + 1.0}]
 set sn_top [expr {$nf_base + 0.8 - $bottom_of(sn)}]
-set sn_nets {IN - OUT}
+set sn_nets {OUT - IN}
 set sn_base [expr {$sn_top + 1.0}]
 set band_pitch 1.7
 set band_base [expr {$sn_base + ([llength $sn_nets] - 1) * $pitch_track + $band_pitch}]
 set band_rows {shield S.fwd S.bwd F.bwd F.fwd shield}
 set sp_base [expr {$band_base + ([llength $band_rows] - 1) * $band_pitch + $band_pitch}]
-set sp_nets {OUT - IN B}
+set sp_nets {IN - OUT B}
 set sp_top [expr {$sp_base + ([llength $sp_nets] - 1) * $pitch_track + 1.0}]
 set pf_nets {f.p1 s.p1 f.p2 s.p2 EN_F EN_S VDD}
 set pf_base [expr {$sp_top - $bottom_of(sp) + 0.8}]
