@@ -12,7 +12,7 @@ Bias, supply, EN and CLR pins are on the left edge, CATCH, TS and TF on the bott
 
 ## What was run
 
-On commit 9fd2044 we ran `make layout layout-drc layout-lvs layout-caps layout-png` (mk/layout.mk, outside `make test`). layout-caps runs layout-ext and then tools/tap_caps.py, which prints the sum of all C elements (to ground and coupling) of every tap net and of SB and FB of every arbiter. It only reports, and fails if a net is missing.
+On commit b1bb41f we ran `make layout layout-drc layout-lvs layout-caps layout-png` (mk/layout.mk, outside `make test`). layout-caps runs layout-ext and then tools/tap_caps.py, which prints the sum of all C elements (to ground and coupling) of every tap net and of SB and FB of every arbiter. It only reports, and fails if a net is missing.
 
 | Check | Result |
 |---|---|
@@ -25,25 +25,25 @@ Wiring capacitance of the taps, in fF (slow and fast net of tap i, S_i and F_i):
 
 | Tap | Slow | Fast | Slow - fast |
 |---|---|---|---|
-| 0 | 30.812 | 30.835 | -0.022 |
-| 1 | 30.808 | 30.830 | -0.022 |
-| 2 | 30.817 | 30.839 | -0.022 |
-| 3 | 30.760 | 30.731 | 0.029 |
-| 4 | 30.765 | 30.781 | -0.016 |
-| 5 | 30.765 | 30.781 | -0.016 |
-| 6 | 30.561 | 30.619 | -0.058 |
+| 0 | 30.540 | 30.562 | -0.022 |
+| 1 | 30.536 | 30.558 | -0.022 |
+| 2 | 30.544 | 30.566 | -0.021 |
+| 3 | 30.494 | 30.474 | 0.020 |
+| 4 | 30.491 | 30.507 | -0.016 |
+| 5 | 30.491 | 30.507 | -0.016 |
+| 6 | 30.307 | 30.355 | -0.048 |
 
 Wiring capacitance of the arbiter inputs, in fF:
 
 | Arbiter | SB | FB | SB - FB |
 |---|---|---|---|
-| 0 | 38.533 | 38.556 | -0.023 |
-| 1 | 38.377 | 38.372 | 0.005 |
-| 2 | 38.377 | 38.372 | 0.005 |
-| 3 | 38.378 | 38.360 | 0.018 |
-| 4 | 33.541 | 33.536 | 0.005 |
-| 5 | 33.541 | 33.536 | 0.005 |
-| 6 | 33.541 | 33.536 | 0.005 |
+| 0 | 38.680 | 38.703 | -0.023 |
+| 1 | 38.524 | 38.519 | 0.006 |
+| 2 | 38.524 | 38.519 | 0.006 |
+| 3 | 38.525 | 38.507 | 0.018 |
+| 4 | 33.688 | 33.683 | 0.005 |
+| 5 | 33.688 | 33.683 | 0.005 |
+| 6 | 33.688 | 33.683 | 0.005 |
 
 Arbiters 0 to 3 sit in the lower tier and have the longer SB and FB posts. The first cut had 149 to 176 fF on the taps and 23.6 fF (SB) against 27.2 fF (FB) in every arbiter.
 
@@ -51,7 +51,7 @@ The KLayout DRC deck, antenna checks and the signoff configuration of the drawn 
 
 ## Where the tap capacitance comes from
 
-We split the 30.76 fF of S3 by drawing variants of the script outside the repository and extracting them the same way. Without the band wires the net has 23.27 fF, so the band wire is 7.5 fF. Without the posts across the band as well it has 18.17 fF, so the output post and the two input posts are 5.1 fF. The rest is the short channel tracks, stubs and gate jogs, and the generator cells themselves. A separate layout holding only the devices on one tap (two 3.35 um NMOS drains, the 4.0 um PMOS drains on two columns, two 2.0 um PMOS drains, and the gates of the next stage, the keepers, the tap inverter), extracted flat, gives 9.4 fF on their terminals alone, mostly the full-height metal of the contact columns and the coupling between drain and source columns.
+We split the 30.49 fF of S3 by drawing variants of the script outside the repository and extracting them the same way. Without the band wires the net has 23.05 fF, so the band wire is 7.4 fF. Without the posts across the band as well it has 18.26 fF, so the output post and the two input posts are 4.8 fF. The rest is the short channel tracks, stubs and gate jogs, and the generator cells themselves. A separate layout holding only the devices on one tap (two 3.35 um NMOS drains, the 4.0 um PMOS drains on two columns, two 2.0 um PMOS drains, and the gates of the next stage, the keepers, the tap inverter), extracted flat, gives 9.4 fF on their terminals alone, mostly the full-height metal of the contact columns and the coupling between drain and source columns.
 
 ## Failures met on the way
 
@@ -81,10 +81,10 @@ With the control devices in rows of their own the slice pitch dropped from 45.5 
 
 ## What does not work yet
 
-- The taps carry 30.6 to 30.8 fF of wiring capacitance, against the 6 fF per tap that netlist/ring.sp assumes (cw0 to cw6) and an aim of at most about 15 fF. About 9.4 fF is in the generator cells, 7.5 fF in the band wire and 5.1 fF in the posts across the band. The band wire is two slice pitches long because of the folded order; shorter wires need narrower slices or a different floorplan. The stage delay of the extracted core will be above the schematic's, and the ring netlist's wire estimate should be raised to the extracted value before the core is simulated.
-- The slow and fast taps agree within 0.06 fF and all taps within 0.28 fF (0.9 %). Taps 3 and 6, whose wires run past the ends of the slices, are the outliers.
-- SB and FB agree within 0.023 fF in every arbiter, but the lower-tier arbiters carry about 4.9 fF more on both inputs than the upper-tier ones, so the arbiters of even and odd positions resolve at slightly different speeds.
+- The taps carry 30.3 to 30.6 fF of wiring capacitance, against the 6 fF per tap that netlist/ring.sp assumes (cw0 to cw6) and an aim of at most about 15 fF. About 9.4 fF is in the generator cells, 7.4 fF in the band wire and 4.8 fF in the posts across the band. The band wire is two slice pitches long because of the folded order; shorter wires need narrower slices or a different floorplan. The stage delay of the extracted core will be above the schematic's, and the ring netlist's wire estimate should be raised to the extracted value before the core is simulated.
+- The slow and fast taps agree within 0.05 fF and all taps within 0.26 fF (0.9 %). Tap 6, whose wire closes the ring and runs past the left end of the slices, is the lowest.
+- SB and FB agree within 0.023 fF in every arbiter, but the lower-tier arbiters carry about 4.8 fF more on both inputs than the upper-tier ones, so the arbiters of even and odd positions resolve at slightly different speeds.
 - The band and the launch extras reach past the slices, so about a fifth of the core's width holds no slice.
-- The script is about 900 lines, longer than the first cut.
+- The script is about 930 lines, longer than the first cut.
 - VDD and VSS are single 0.34 um tracks joined by met4 spines at the left edge. No IR drop or electromigration check was run.
 - Resistance was not extracted.
