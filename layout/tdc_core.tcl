@@ -131,7 +131,7 @@ proc place {def x y} {
 # {kind w l nf columns gate} with the nets of its contact columns in order, a tie {tie p|n net}, a
 # buffer {buffer in out}, or the skew device {skew columns gate}.
 
-set gap 0.39
+set gap 0.39                ;# gate via to contact column: met1 and met2 spacing around the via pads
 set terminals {}
 
 proc terminal {x y net} {
@@ -362,8 +362,8 @@ proc stage_maps {i} {
     return $maps
 }
 
-# Stage rows: the input-only switches next to the centre, then the switch with input and output,
-# the keeper, tap inverter and buffer on the output; so both tap tracks stay short. Control rows:
+# Stage rows: the input-only switches sit next to the centre, then the switch with input and
+# output, the keeper, the tap inverter and the buffer, so both tap tracks stay short. Control rows:
 # the fast stage's device next to the centre and the slow stage's outside, so each stage's centroid
 # is the slice centre, with a dummy at each end. A control device is one tall finger a side for
 # the n stage (10 um of 20) and two 8.5 um fingers for the p stage (17 of 34, so latch-up ties stay
@@ -455,7 +455,7 @@ set dry 0
 # the mirror): the output post of the tap, the two input posts (one is fed from the left, one from
 # the right), SB, and the buffer output going down to its pin. Posts stay clear of the arbiter's
 # centre block, the one part of a slice that is not mirrored.
-set delta 1.8
+set delta 1.8               ;# 1.2 um gave 0.9 fF more on each tap, 2.2 um no less than 1.8
 set post_out 2.5
 set post_in [list [expr {$post_out - $delta}] [expr {$post_out + $delta}]]
 set post_b 6.1
@@ -474,7 +474,7 @@ foreach i {0 1 2 3 4 5 6} { set position($i) [lsearch $order $i] }
 # Rows and channels, bottom up (y of each row's top line, and of its first track). The stage rows
 # bring only the tap nets (and SB on the p side) to the channels facing the band; every other net
 # goes to a channel on the far side of its row, so the tap stubs stay short.
-set pitch_track 0.7
+set pitch_track 0.7         ;# via2 and via3 pads of neighbouring tracks keep met3 spacing
 set ap_nets {VDD CLR o1 {rn5} {fn5} rso rfo fso ffo hit_rise rn7 hit_fall fn7 clrb o2 CATCH {s2} {sb}}
 set an_nets {VSS VDD CLR rn1 rn2 fn1 fn2 rso rfo fso ffo hit_rise rn7 hit_fall fn7 clrb o2 CATCH s2 sb}
 set y 3.6
@@ -493,7 +493,7 @@ set nf_base [expr {$cn_base + ([llength $cn_nets] - 1 + [llength $nf_nets] - 1) 
 set sn_top [expr {$nf_base + 0.8 - $bottom_of(sn)}]
 set sn_nets {OUT - IN}
 set sn_base [expr {$sn_top + 1.0}]
-set band_pitch 1.7
+set band_pitch 1.7          ;# 1.5 to 3.0 um were tried, 1.7 um gave the least tap capacitance
 set band_base [expr {$sn_base + ([llength $sn_nets] - 1) * $pitch_track + $band_pitch}]
 set band_rows {shield S.fwd S.bwd F.bwd F.fwd shield}
 set sp_base [expr {$band_base + ([llength $band_rows] - 1) * $band_pitch + $band_pitch}]
@@ -714,8 +714,8 @@ set slices_right [expr {$x_slices + 7 * $pitch}]
 # BAND OF TAP WIRES
 # Every tap wire has the same length, two slice pitches less one post spacing, and runs between the
 # same kind of neighbours. Rightward wires start at their output post and end at the next stage's
-# left input post, leftward wires end at their output post and start at the right input post; the
-# two one-pitch wires (3 to 4 and 6 to 0) keep the same length and run on past one end. A row's
+# left input post, and leftward wires end at their output post and start at the right input post.
+# The two one-pitch wires (3 to 4 and 6 to 0) keep the same length and run on past one end. A row's
 # ends are filled with grounded metal, and posts of the missing slices at both ends are drawn too.
 
 set length [expr {2 * $pitch - $delta}]
