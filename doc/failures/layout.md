@@ -12,7 +12,7 @@ Bias, supply, EN and CLR pins are on the left edge, CATCH, TS and TF on the bott
 
 ## What was run
 
-On commit b1bb41f we ran `make layout layout-drc layout-lvs layout-caps layout-png` (mk/layout.mk, outside `make test`). layout-caps runs layout-ext and then tools/tap_caps.py, which prints the sum of all C elements (to ground and coupling) of every tap net and of SB and FB of every arbiter. It only reports, and fails if a net is missing.
+On commit 43c1a38 we ran `make layout layout-drc layout-lvs layout-caps layout-png` (mk/layout.mk, outside `make test`). layout-caps runs layout-ext and then tools/tap_caps.py, which prints the sum of all C elements (to ground and coupling) of every tap net and of SB and FB of every arbiter. It only reports, and fails if a net is missing.
 
 | Check | Result |
 |---|---|
