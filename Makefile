@@ -73,12 +73,14 @@ transfer-plot:
 CROSSINGS := ff_cold_low,ff_hot_low,ss_hot_high,ss_hot_low
 
 crossings: all
+	git describe --always --dirty > build/crossings.commit
 	signoff sim signoff/crossings/chime_ring_crossings.toml convert offset convert900 \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings | tee build/crossings.log
-	python3 tools/record_sim.py build/crossings "make crossings" > doc/crossings.md
+	python3 tools/record_sim.py build/crossings "make crossings" "$$(cat build/crossings.commit)" > doc/crossings.md
 
 # SWEEP
 # Fourteen codes at quarter-LSB steps at tt, for the code widths, DNL and INL.
 sweep: all
+	git describe --always --dirty > build/sweep.commit
 	signoff sim signoff/sweep/chime_ring_sweep.toml sweep --corner tt -j 1 --out build/sweep | tee build/sweep.log
-	python3 tools/record_sim.py build/sweep "make sweep" > doc/sweep.md
+	python3 tools/record_sim.py build/sweep "make sweep" "$$(cat build/sweep.commit)" > doc/sweep.md

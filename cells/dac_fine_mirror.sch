@@ -11,8 +11,8 @@ C {devices/opin.sym} 700 -100 0 0 {name=p3 lab=IF}
 C {devices/iopin.sym} 700 -60 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} 700 -20 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MDIODE
-W=41.67
-L=2
+W=83.33
+L=4
 nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -24,7 +24,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {20.83 unit widths in fingers of the unit width, so a unit is 4.8 % of IC_COPY; L=2 keeps IC_COPY's gate load small (see the unit)} 80 100 0 0 0.2 0.2 {}
+T {20.83 unit widths in fingers of the unit width, so a unit is 4.8 % of IC_COPY; L=4 keeps IC_COPY's gate load small (see the unit)} 80 100 0 0 0.2 0.2 {}
 N 20 60 20 90 {lab=IN}
 N -60 60 20 60 {lab=IN}
 N -60 60 -60 120 {lab=IN}
@@ -61,7 +61,7 @@ N 240 0 280 0 {lab=SUM}
 N 320 60 320 90 {lab=SUM}
 C {devices/lab_pin.sym} 320 90 0 0 {name=l6 sig_type=std_logic lab=SUM}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MOUT
-W=11.2
+W=12.3
 L=4
 nf=1
 mult=1
@@ -74,7 +74,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {1.7 % of IC_COPY a step, about 0.43 % of IC_S} 580 -20 0 0 0.2 0.2 {}
+T {1.8 % of IC_COPY a step, 0.45 to 0.51 % of IC_S over the corners (12.3, not 11.2, which gave 0.39 to 0.41 % at ss)} 580 -20 0 0 0.2 0.2 {}
 N 520 -60 520 -30 {lab=VDD}
 C {devices/lab_pin.sym} 520 -60 0 0 {name=l7 sig_type=std_logic lab=VDD}
 N 520 0 550 0 {lab=VDD}

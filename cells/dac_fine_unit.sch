@@ -25,8 +25,8 @@ spiceprefix=X
 }
 T {smallest switch, it carries 0.5 uA at most} 80 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MSNK
-W=2
-L=2
+W=4
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -38,7 +38,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {one finger of the diode's width, so the ratio holds over corners; 2/2, not 8/8: a sixteenth of the gate area on IC_COPY, whose charge kick at a fine MSB step took 0.6 us to settle (about 5 % sigma a unit, 0.02 % of IC_S)} 80 100 0 0 0.2 0.2 {}
+T {one finger of the diode's width, so the ratio holds over corners; 4/4, not 8/8: a quarter of the gate area on IC_COPY, whose charge kick at a fine MSB step took 0.6 us to settle at ff; with a unit always on, 8/8 left 0.27 beats at ff and 2/2 0.23 at tt (settle bench)} 80 100 0 0 0.2 0.2 {}
 N 20 -60 20 -30 {lab=OUT}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l1 sig_type=std_logic lab=OUT}
 N -60 0 -20 0 {lab=F}

@@ -4,6 +4,13 @@
 * MIRRORS
 XMIRROR IC_COPY SUM IF VDD VSS dac_fine_mirror
 
+* KEEP-ALIVE
+* One unit always on keeps the PMOS sum pair conducting at fine code 0, so a step out of code 0
+* does not wait for SUM to slew up from cut-off: the beat error 8 T_ref after a fine MSB step fell
+* from 0.22 to 0.17 beats at tt (settle bench, 4/4 units). IF carries one unit at code 0, so the
+* trim's fine code is one lower; two and three units gave 0.168 and 0.167.
+XKEEP IC_COPY VDD SUM VSS dac_fine_unit
+
 * BIT 4
 XBIT4_1 IC_COPY F4 SUM VSS dac_fine_unit
 XBIT4_2 IC_COPY F4 SUM VSS dac_fine_unit

@@ -73,3 +73,19 @@ the bias generator.
 In search mode at ss the dac bench's operating point put VG and the IREF pin at -463 V, with IC_S 62 % low (dac
 bench, ss): an ideal current source can pull its node anywhere. The benches now give the IREF pin a kit junction
 diode to VSS, as a real pin has; the search-mode current now sits within 0.001 % of the conversion mode's.
+
+## Fine step kicked IC_COPY for half a microsecond
+After the stage and tap loads shrank, the fine settle row read 0.210 beats at ff against 0.2 (settle bench, ff;
+0.114 at tt and 0.049 at ss). The fast ring's control current overshot by 1.1 % about 150 ns after a fine MSB step
+and took 0.6 us to settle, while IC_COPY, the gate line of the fine mirror, moved 15 mV and recovered over the
+same time (scratch copy of the settle deck, ff, waveforms of both control currents and of IC_COPY). The 31 fine
+units of 8/8 and the 166.67/8 diode put about 30 pF of gate on IC_COPY, and the MSB's sixteen units, going from
+off to saturated, kicked it through their channel charge; the node then settled with that capacitance over the
+diode's gm. With 2/2 units and a 41.67/2 diode IC_COPY no longer moved and ff fell to 0.10 beats, but tt rose to
+0.25 and the fine step at ss fell to 0.39 % against 0.4 (settle and dac benches, tt, ss, ff): without the kick,
+what is left is the PMOS sum pair slewing up from cut-off at fine code 0. The drawn fine DAC has 4/4 units, an
+83.33/4 diode in the same 21 fingers (a quarter of the first gate area), one unit always on so that the sum pair
+never cuts off, and MOUT 12.3/4 in place of 11.2/4 for the step at ss. Scratch sweeps with the unit always on
+(settle and dac benches, signoff sim, tt, ss, ff): 2/2 units left 0.23 beats at tt, 8/8 left 0.27 at ff, 4/4 left
+0.17, 0.02 and 0.05 at tt, ss and ff; without the unit always on 4/4 left 0.22 at tt. Two or three units always on
+changed tt by less than 0.005 beats.

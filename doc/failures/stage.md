@@ -157,3 +157,16 @@ at ss fell to 0.50 at 24/1.0 and 0.54 at 20/0.82 (0.58 at 17/0.7). The drawn siz
 also follows the trimmed LSB, since a 480 ps interval takes fewer stages at a larger LSB: the same circuit drew
 663 uA at 14.8 ps and 630 uA at 16.0 ps. The fine step is about 1.2 ps, so the trim lands anywhere within 0.6 ps
 of its target; the target is now 15.9 ps (see the timing notes).
+
+## Launch offset after the control devices grew
+With the NMOS control device at 20/0.82 and the tap load cut for the supply limit, the launch stage gained 0.59
+of a ring stage's LSB and the zero-interval offset of the launch pair was -0.41 LSB at tt and ss and -0.43 at ff
+(launch bench), against 0.3; the converter's offset read -0.625 LSB at tt (offset bench, quarter-LSB sweep). Three
+attempts on the stage and its loads did not move it enough: the charge dummy back to 3.5/0.7 (-0.43 at ff), the
+NMOS control device back to 17/0.7 (-0.38), and heavier EN wires of 30 and 60 fF on both sides (-0.46, -0.48).
+The fix is a deliberate skew: a 0.7/0.5 PMOS gate on EN_S alone (source, drain and body on VDD) delays the slow
+ring's launch by about 0.4 LSB. The delay is a share of the EN stage's starved delay on the slow bias, which the
+trim holds at 350 ps at every corner, so it tracks the LSB: widths of 0.42, 0.5 and 0.6 um gave -0.13, -0.08
+and -0.01 LSB at tt, -0.17, -0.12, -0.06 at ss and -0.16, -0.11, -0.04 at ff, and 0.7 um gives +0.05, -0.01 and
++0.02 LSB (launch bench, signoff sim, no mismatch). The converter's offset at tt is then -0.125 LSB (offset bench,
+tt). The mismatch part is unchanged (launch_offset_sigma 0.21 LSB at tt before the skew).
