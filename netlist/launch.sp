@@ -24,12 +24,14 @@ cwbf en_f_dummy VSS 10f
 * OFFSET TRIM
 * The launch stage gains about 0.6 of a ring stage's LSB, not one (fast edge of EN, no previous
 * stage's slope), which left a zero-interval offset of -0.41 LSB at every corner. This gate, with
-* its source, drain and body on VDD, adds about 2.5 fF to EN_S alone, so the slow ring starts 0.4 LSB
-* later. The delay is a share of the EN stage's starved delay on the slow bias, which the trim holds
-* at every corner, as it holds the LSB. Launch bench, no mismatch: W = 0.42, 0.5 and 0.6 um gave
-* -0.13, -0.08 and -0.01 LSB at tt, -0.17, -0.12 and -0.06 at ss, -0.16, -0.11 and -0.04 at ff;
-* 0.7 um leaves room for the arbiter's part of the converter's offset, -0.2 LSB at tt.
-xmskew VDD EN_S VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* its source, drain and body on VDD, adds about 1.5 fF to EN_S alone, so the slow ring starts about
+* 0.25 LSB later. The delay is a share of the EN stage's starved delay on the slow bias, which the
+* trim holds at every corner, as it holds the LSB. Launch bench, no mismatch: W = 0.42, 0.5, 0.6 and
+* 0.7 um gave -0.13, -0.08, -0.01 and +0.05 LSB at tt, -0.17, -0.12, -0.06 and -0.01 at ss, and
+* -0.16, -0.11, -0.04 and +0.02 at ff. At 0.7 um the converter read 480 ps at tt on a code edge and
+* the supply bench gave 600.4 uA against 600 (596.4 uA at 0.42 um), so the gate stays at 0.42 um
+* until the supply has margin (doc/failures/stage.md).
+xmskew VDD EN_S VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOAD
 * EN runs about 100 um to its ring and the logic

@@ -164,9 +164,17 @@ of a ring stage's LSB and the zero-interval offset of the launch pair was -0.41 
 (launch bench), against 0.3; the converter's offset read -0.625 LSB at tt (offset bench, quarter-LSB sweep). Three
 attempts on the stage and its loads did not move it enough: the charge dummy back to 3.5/0.7 (-0.43 at ff), the
 NMOS control device back to 17/0.7 (-0.38), and heavier EN wires of 30 and 60 fF on both sides (-0.46, -0.48).
-The fix is a deliberate skew: a 0.7/0.5 PMOS gate on EN_S alone (source, drain and body on VDD) delays the slow
-ring's launch by about 0.4 LSB. The delay is a share of the EN stage's starved delay on the slow bias, which the
-trim holds at 350 ps at every corner, so it tracks the LSB: widths of 0.42, 0.5 and 0.6 um gave -0.13, -0.08
-and -0.01 LSB at tt, -0.17, -0.12, -0.06 at ss and -0.16, -0.11, -0.04 at ff, and 0.7 um gives +0.05, -0.01 and
-+0.02 LSB (launch bench, signoff sim, no mismatch). The converter's offset at tt is then -0.125 LSB (offset bench,
-tt). The mismatch part is unchanged (launch_offset_sigma 0.21 LSB at tt before the skew).
+The fix is a deliberate skew: a small PMOS gate on EN_S alone (source, drain and body on VDD) delays the slow
+ring's launch. The delay is a share of the EN stage's starved delay on the slow bias, which the trim holds at
+350 ps at every corner, so it tracks the LSB: widths of 0.42, 0.5, 0.6 and 0.7 um gave -0.13, -0.08, -0.01 and
++0.05 LSB at tt, -0.17, -0.12, -0.06 and -0.01 at ss and -0.16, -0.11, -0.04 and +0.02 at ff (launch bench,
+signoff sim, no mismatch).
+
+## Supply on a code edge
+With the 0.7 um skew gate the converter's offset at tt came within 0.125 LSB of zero (offset bench), the supply
+bench's 480 ps sat at 28.99 LSB, on a code edge, its three conversions read two codes, and the supply read
+600.4 uA against 600 (`.ci/run` on a clean clone of 59d6737). The same circuit without the gate read one code and
+596.4 uA, and with the fine DAC of the revision before (LSB 16.37 ps at tt, 8/8 units) and the gate 596.6 uA
+(supply bench, tt, scratch copies). The gate is now 0.42 um: 596.4 uA at tt, launch offset -0.13 to -0.17 LSB.
+The supply has under 1 % of margin at tt and moves by about 4 uA with where the mid-scale interval falls against
+a code edge, so the supply needs a real cut before the extracted core, whose taps are heavier, is simulated.
