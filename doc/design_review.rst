@@ -190,8 +190,8 @@ gives their figures per corner, and ``signoff/pending`` lists every one still op
      - 720 uA in the supply bench against the 600 uA limit.
      - serious
      - Unselected DAC units off after calibration, replicas at 1:13 to 1:16, smaller arbiter
-       tap inverters (3/0.4 and 1.5/0.5) and a lighter tap: 596.6 uA at tt (``.ci/run`` on a
-       clean clone of bdeef00, schematic). The arbiters still draw about 100 uA against their
+       tap inverters (3/0.4 and 1.5/0.5) and a lighter tap: 596.4 uA at tt (``.ci/run`` on a
+       clean clone of c497892, schematic). The arbiters still draw about 100 uA against their
        40 uA budget (probed supply run), and the supply follows the trimmed LSB (663 uA at
        14.8 ps, 630 uA at 16.0 ps for one circuit).
      - ``supply`` (``supply_current``); ``arbiter`` (``charge_per_edge_fc``)
@@ -200,7 +200,7 @@ gives their figures per corner, and ``signoff/pending`` lists every one still op
      - serious
      - No series EN device in cs_inv; control devices longer (NMOS now 20/0.82, PMOS 34/0.5) so
        they stay in saturation below their switches; standard-Vt NMOS switches. Tracking 0.54 at
-       ss (``.ci/run``, bdeef00).
+       ss (``.ci/run``, c497892).
      - ``stage_ss`` (``stage_tracking``)
    * - 6
      - After a park with tap 6 high, tap 0 returned high through a 0.42 um pull-up and left
@@ -208,8 +208,9 @@ gives their figures per corner, and ``signoff/pending`` lists every one still op
      - serious
      - The launch stage returns high through a 4/0.15 pull-up in about one stage's time, its EN
        switch sits inside the stack so its control device rests as a running stage's does, and
-       small keepers hold the stack nodes at rest. The probe reads the same code at tt and ss
-       and one code apart at ff (``make signoff``, schematic).
+       small keepers hold the stack nodes at rest. The probe still reads one code apart at tt and
+       ss and two at ff (``.ci/run``, c497892, schematic); probe_history and the history rows are
+       pending.
      - ``convert`` (``history``: one probe after reset, after tests on every tap, after an
        overflow and after a lost STOP)
    * - 7
@@ -230,9 +231,10 @@ gives their figures per corner, and ``signoff/pending`` lists every one still op
        bias, so EN has a tap's slope. Kit cells only arm and clear it. The launch stage gains
        0.6 LSB, not one (launch bench), and the arbiter's tie, which sat up to 12 ps of mid-rail
        lag towards F at ss, now sits within 3 ps of zero at every corner (faster tap inverters,
-       lvt cross-coupled latch devices and a skew gate on FB; arbiter failure notes). Offset
-       -0.625, -0.375 and -0.375 LSB at tt, ss and ff; launch_offset and offset_systematic are
-       pending.
+       lvt cross-coupled latch devices and a skew gate on FB; arbiter failure notes). A 0.42/0.5
+       gate on EN_S alone delays the slow launch by about a quarter LSB: launch_offset -0.13,
+       -0.17 and -0.16 LSB, converter offset -0.125, -0.375 and -0.375 LSB at tt, ss and ff
+       (``.ci/run``, c497892); offset_systematic is pending at ss and ff.
      - ``offset`` (``zero_offset``, ``offset_systematic``); ``launch`` (``launch_offset``,
        ``launch_en_skew``, 10 seeds at tt)
    * - 9
@@ -244,16 +246,17 @@ gives their figures per corner, and ``signoff/pending`` lists every one still op
    * - 10
      - Rising and falling LSB were 16.6 and 13.3 ps, so alternate code bins differed by 0.22 LSB.
      - serious
-     - Standard-Vt NMOS switches and longer control devices: rising less falling LSB 0.3 ps at
-       tt, 0.2 ps at ss and 1.8 ps at ff (``make signoff``, schematic), so ff is still over.
+     - Standard-Vt NMOS switches and longer control devices: rising less falling LSB 1.22 ps at
+       tt, 2.07 ps at ss and 1.22 ps at ff (``.ci/run``, c497892, schematic), so ss is still over.
      - ``convert`` prints ``lsb_rise_ps``, ``lsb_fall_ps`` (stretch row ``lsb_edges``)
    * - 11
      - STROBE rose within 1 to 53 ps of a slow tap crossing in 8 of 9 conversions.
      - serious
      - The arbiter's catch latency moves from 500 ps (ff) to 910 ps (ss) while the stage stays
        at 350 ps, so STROBE now takes its edge from the slow tap samples, with CATCH only
-       enabling it. Still open at ss (1 ps to the nearest tap-sample crossing), because the
-       kit inverters that buffer the taps lag rising and falling taps unequally.
+       enabling it. Still open at ss (10 ps to the nearest tap-sample crossing, ``.ci/run``,
+       c497892), because the kit inverters that buffer the taps lag rising and falling taps
+       unequally.
      - ``convert`` (``capture_margin``, measured against the tap samples that the capture flops
        take); ``strobe``
    * - 12

@@ -24,50 +24,66 @@ that covers each finding. Design failures met on the way are in doc/failures/.
 
 Every figure below is from the schematic (xschem leaf cells with the kit's junction
 expressions and estimated wire loads, hand-written SPICE above them, the logic as kit cells)
-in ngspice, from `.ci/run` on a clean clone of commit bdeef00 (`signoff run -j 6
-signoff/chime_ring.toml`), whose circuits and benches this revision keeps. A first-cut layout of
-the core exists (`make layout`, DRC clean, LVS match) but is not simulated, so the extracted
-column is empty, and no figure comes from a model. Sigma rows are over fixed mismatch seeds (40
-for stage_pair, 20 for bias_mc, 10 for launch).
+in ngspice, from `.ci/run` on a clean clone of commit c497892 (`signoff run -j 6
+signoff/chime_ring.toml`). The core is drawn (`make layout`, see below) but not yet simulated,
+so the extracted column is empty, and no figure comes from a model. Sigma rows are over fixed
+mismatch seeds (40 for stage_pair, 20 for bias_mc, 10 for launch).
 
 | Row | Limit | tt | ss | ff | Extracted | Status |
 |---|---|---|---|---|---|---|
 | convert_tt, convert_corners: code error, 7 taps near code edges, probes, overflow, lost STOP | at most 1 LSB | 1 | 1 | 1 | | met |
-| zero_offset: untrimmed offset | -1 to 1 LSB | -0.625 | -0.375 | -0.375 | | met |
-| offset_systematic (project) | -0.3 to 0.3 LSB | -0.625 | -0.375 | -0.375 | | missed (pending) |
-| conversion_time: VALID after START, 900 ps | at most 30 ns | 28.85 | 29.09 | 27.26 | | met |
-| conversion_900_code: code error at 900 ps | at most 1 LSB | 0.01 | 0.20 | 0.35 | | met |
-| supply_current: 26 MHz conversions at mid-scale | at most 600 uA | 596.6 | | | | met, 0.6 % margin |
-| stage_sigma_rise, stage_sigma_fall: slow minus fast, one bias, 40 seeds | at most 4 ps | | 2.99, 3.71 | | | met; 2.12 to 2.99 and 3.04 to 3.71 over the corners |
-| probe_history: probe code spread | 0 codes | 1 | 0 | 2 | | missed (pending) |
-| converting_lsb: stage gain while converting against free-running | within 1 % | -0.24 | -0.96 | +0.14 | | met |
-| capture_margin: STROBE to the nearest tap-sample crossing | at least 60 ps | 69 | 8 | 151 | | missed at ss (pending) |
+| zero_offset: untrimmed offset | -1 to 1 LSB | -0.125 | -0.375 | -0.375 | | met |
+| offset_systematic (project) | -0.3 to 0.3 LSB | -0.125 | -0.375 | -0.375 | | missed at ss and ff (pending) |
+| conversion_time: VALID after START, 900 ps | at most 30 ns | 28.16 | 29.09 | 26.56 | | met |
+| conversion_900_code: code error at 900 ps | at most 1 LSB | 0.35 | 0.78 | 0.35 | | met |
+| supply_current: 26 MHz conversions at mid-scale | at most 600 uA | 596.4 | | | | met, 0.6 % margin |
+| stage_sigma_rise, stage_sigma_fall: slow minus fast, one bias, 40 seeds | at most 4 ps | 2.12, 3.43 | 2.99, 3.71 | 2.12, 3.04 | | met |
+| probe_history: probe code spread | 0 codes | 1 | 1 | 2 | | missed (pending) |
+| converting_lsb: stage gain while converting against free-running | within 1 % | -0.01 | -0.97 | -0.29 | | met |
+| capture_margin: STROBE to the nearest tap-sample crossing | at least 60 ps | 68 | 10 | 146 | | missed at ss (pending) |
 | code_lead: CODE settled before VALID | at least 1 ns | 1.52 | 1.15 | 1.08 | | met |
-| decode_margin: result inputs settled before LOAD | at least 2 ns | 3.96 | 2.40 | 2.80 | | met |
-| rearm_margin: re-arm done before the next REF | at least 4 ns | 4.62 | 4.77 | 6.95 | | met |
-| ring_clock: faster ring at coarse code 16 | at most 300 MHz | 247 | 271 | 216 | | met |
-| lsb_edges (stretch): rising less falling LSB | at most 1.5 ps | 1.29 | 2.09 | 1.32 | | stretch, missed at ss |
+| decode_margin: result inputs settled before LOAD | at least 2 ns | 3.97 | 2.33 | 2.80 | | met |
+| rearm_margin: re-arm done before the next REF | at least 4 ns | 4.60 | 4.77 | 6.96 | | met |
+| ring_clock: faster ring at coarse code 16 | at most 300 MHz | 248 | 272 | 217 | | met |
+| lsb_edges (stretch): rising less falling LSB | at most 1.5 ps | 1.22 | 2.07 | 1.22 | | stretch, missed at ss |
 | stage_tracking: delay against current, codes 4 to 28 | at least 0.5 | | 0.54 | | | met |
 | dac_compliance: IC_S, IC_F at codes 0, 16, 31 | within 1 % | 0.17 | 0.07 | 0.46 | | met |
-| coarse_settle, fine_settle (counts, beats, 8 T_ref after the step) | 3, 0.2 | 0.52, 0.11 | 1.87, 0.05 | 0.43, 0.21 | | fine_settle missed at ff (pending) |
+| fine_step: fine DAC step over IC_S | 0.4 to 0.6 % | 0.480 | 0.445 | 0.507 | | met |
+| coarse_settle, fine_settle (counts, beats, 8 T_ref after the step) | 3, 0.2 | 0.52, 0.171 | 1.87, 0.018 | 0.43, 0.051 | | met |
 | dac_startup: IREF on to a settled DAC | at most 5 us | 3.13 | 2.80 | 3.30 | | met |
-| lsb_spread, fine_range (bias_mc, 20 seeds) | 2 ps, codes 3 to 28 | 1.00 | 1.40 | | | met; fine codes 8 to 17 |
-| launch_offset (launch bench) | -0.3 to 0.3 LSB | -0.41 | -0.41 | -0.43 | | missed (pending), met before at -0.25 |
-| launch_en_skew, launch_offset_sigma (10 seeds, tt) | 2 ps, 0.25 LSB | 1.51, 0.21 | | | | met |
-| strobe_placement (strobe bench, raw taps) | at least 60 ps | 47 | 9 | 63 | | missed (pending) |
-| history bench: probe spread, lap-1 and lap-2 LSB error | 0.1 LSB, 1 %, 1 % | 0.13, 3.5, 1.7 | 0.22, 1.2, 2.1 | 0.19, 4.8, 1.6 | | missed (pending) |
+| lsb_spread, fine_range (bias_mc, 20 seeds) | 2 ps, codes 3 to 28 | 1.54, 6 to 13 | 0.94, 4 to 12 | | | met |
+| launch_offset (launch bench) | -0.3 to 0.3 LSB | -0.13 | -0.17 | -0.16 | | met |
+| launch_en_skew, launch_offset_sigma (10 seeds, tt) | 2 ps, 0.25 LSB | 1.54, 0.249 | | | | met, launch_offset_sigma by 0.001 LSB |
+| strobe_placement (strobe bench, raw taps) | at least 60 ps | 42 | 9 | 63 | | missed (pending) |
+| history bench: probe spread, lap-1 and lap-2 LSB error | 0.1 LSB, 1 %, 1 % | 0.24, 4.3, 1.8 | 0.22, 1.3, 2.3 | 0.20, 4.9, 1.4 | | missed (pending) |
 | arbiter_rest | pass | pass | pass | pass | | met |
 
-The trim picked coarse and fine codes 6 and 12 at tt, 1 and 11 at ss and 13 and 11 at ff, for
-a slow stage of 353.6, 353.8 and 350.7 ps and a free-running LSB of 16.37, 15.73 and 15.89 ps.
+The trim picked coarse and fine codes 6 and 10 at tt, 1 and 9 at ss and 13 and 9 at ff, for
+a slow stage of 353.6, 353.8 and 350.7 ps and a free-running LSB of 16.56, 15.58 and 16.17 ps.
+One fine code moves the LSB by about 1.3 ps, so the trim lands up to 0.65 ps from its 15.9 ps
+target, and at tt that is past the specification's 16.5 ps (trim_resolution on the pending list).
 
-Every row of the specification that an earlier revision met is met here, on the schematic.
-Two project rows that an earlier revision met, launch_offset and fine_settle, are missed and
-stand on the pending list with their reasons: the sizes that brought stage_sigma_fall at ss
-and supply_current back within their limits at once lowered the stage current (doc/failures,
-stage notes, "Stage sigma against supply current"). The pending list (signoff/pending) holds
-every row that is not met or not built, with its reason, and every part of the specification
-not built yet.
+Every row of the specification that an earlier revision met is met here, on the schematic, and
+so is every project row that an earlier revision met. Two margins are thin: supply_current
+(596.4 uA; with a 0.7 um launch skew gate the 480 ps conversions sat on a code edge and read
+600.4 uA, doc/failures/stage.md) and launch_offset_sigma (0.249 LSB). The pending list
+(signoff/pending) holds every row that is not met or not built, with its reason, and every part
+of the specification not built yet. `make crossings` ran once, on commit 1675727, before the
+fine DAC's last change; its record is doc/crossings.md, with its misses (conversion_time 30.43 ns
+and rearm_margin 3.73 ns at ff, 1.6 V, -40 C). `make sweep` has not been run.
+
+### The drawn core
+
+layout/tdc_core.tcl draws the two rings and the seven arbiters as seven mirrored slices, slow
+stage on the left and fast stage on the right, in the folded order 0 6 1 5 2 4 3, with the
+control devices of both stages common-centroid with dummies and the arbiters in two tiers below.
+On commit 43c1a38 of the layout (`make layout layout-drc layout-lvs layout-caps`): 0 errors in
+Magic's full rules, netgen "Circuits match uniquely" (553 devices, 295 nets), 279 x 146 um. The
+extracted wiring is 30.3 to 30.6 fF on every tap, slow and fast within 0.05 fF, and the two
+arbiter inputs agree within 0.03 fF in every slice. The schematic assumes 6 fF of wire a tap, so
+the drawn core is about 24 fF a tap heavier than the circuit that meets the supply limit; the
+extracted core has not been simulated, and the schematic-to-extracted shift is not measured yet.
+The KLayout deck and antenna checks were not run.
 
 ## Set-up and use
 
@@ -96,7 +112,7 @@ verdict is SIGNOFF OPEN.
 | netlist/ | hand-written SPICE above the leaves: ring, tdc_core, dac_coarse, dac_fine, chime_ring |
 | rtl/, tb/ | the conversion logic in SystemVerilog and its self-checking Icarus bench |
 | flow/ | Yosys synthesis to sky130_fd_sc_hd |
-| layout/ | the Magic script of the core (first cut); `make layout`, `layout-drc`, `layout-lvs`, `layout-ext` and `layout-png` (mk/layout.mk) build and check it outside `make test` |
+| layout/ | the Magic script of the core; `make layout`, `layout-drc`, `layout-lvs`, `layout-ext`, `layout-caps` and `layout-png` (mk/layout.mk) build and check it outside `make test` |
 | benches/ | ngspice decks and the command benches with their shared Python (benches/chime.py) |
 | signoff/ | the configuration, the locked limits copy and the pending list; signoff/crossings and signoff/sweep hold the configurations of `make crossings` and `make sweep`, which are not run in CI |
 | tests/ | pytest cases of the bench measurements; planted faults in tests/faults |
@@ -108,12 +124,12 @@ verdict is SIGNOFF OPEN.
 `make test`. `make signoff` runs as many parallel jobs as both the cores and the memory allow
 (one whole-converter ngspice takes about 3.2 GB), six on this project's 8-core, 24 GB machine.
 
-`.ci/run` on a clean clone of commit bdeef00 took 52.8 minutes of wall time and 303 minutes of CPU
-time (user) on the 8-core machine, and ended in SIGNOFF FAIL on launch_offset, fine_settle and a
-pending row that no longer failed (launch_offset_sigma); the pending list now holds the first two
-and drops the third. `.ci/run` on a clean clone of commit 053afba (the same circuits and benches,
-with that pending list) took 42.2 minutes of wall time and 242 minutes of CPU time (user), passed
-the logic bench and the 27 pytest cases, and ended in SIGNOFF OPEN with every failure on the
-pending list. The CPU time is over the 200-minute budget: the convert bench (twelve conversions
-and a trim at each corner), bias_mc (40 samples) and offset take most of it, and a 2-core machine
-would need about 2 hours.
+`.ci/run` on a clean clone of commit c497892, with an empty HOME, took 40.4 minutes of wall
+time and 187.4 minutes of CPU time (user) on the 8-core machine, passed the logic bench and the
+27 pytest cases, and ended in SIGNOFF OPEN with every failure on the pending list. The run
+before it, on 59d6737 (a 0.7 um launch skew gate), took 36.9 minutes and 204.5 minutes of CPU
+time and ended in SIGNOFF FAIL on supply_current (600.4 uA) and on two pending rows it met. The
+converter benches share one trim per corner within a run (benches/chime.py), which took about
+20 minutes of CPU time off the total. The wall time is over the 30-minute aim: the parallel runs
+are capped at six by memory, and the convert bench at ss (twelve conversions) and bias_mc (40
+runs) set the end. A 2-core machine would need about 95 minutes.

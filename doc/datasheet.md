@@ -4,7 +4,8 @@ chime-ring is a Vernier ring time-to-digital converter for the phase detector of
 all-digital PLL on SKY130. A REF rising edge launches a slow ring of seven current-starved
 stages near 350 ps, and the next STOP edge launches a fast ring one LSB quicker per stage. The
 code is the number of stages the STOP edge needs to catch up, about 15.9 ps a code over 64 codes (the
-trim's target; it lands within 0.6 ps of it).
+trim's target; one fine code is about 1.3 ps, so it lands within 0.65 ps of it: 15.58, 16.56 and 16.17 ps
+at ss, tt and ff on the schematic, the README's run).
 
 ## Ports
 
@@ -37,8 +38,10 @@ trim's target; it lands within 0.6 ps of it).
 Between conversions EN_S and EN_F are low and both rings rest at taps H L H L H L H. The
 launch pair is armed by a kit latch once CLR has ended and REF and STOP are low. REF rising then
 sets EN_S and STOP rising sets EN_F through two equal latches, each followed by a starved stage
-on the slow ring's bias, so EN rises with a tap's slope and the launch stage gains one LSB like
-any other stage. An arbiter at each tap pair reports F first once the fast edge has passed the
+on the slow ring's bias, so EN rises with a tap's slope. The launch stage gains about 0.6 of a
+ring stage's LSB, and a small gate load on EN_S alone delays the slow launch by about a quarter
+of an LSB, so the launch pair's own zero-interval offset stays within 0.2 LSB at every corner
+(launch bench). An arbiter at each tap pair reports F first once the fast edge has passed the
 slow edge on a matching edge.
 
 STROBE takes its timing from the slow ring itself. A catch on tap k opens a window that passes
@@ -59,8 +62,9 @@ and clears PARK, which ends the pulse.
 ## Trim
 
 The coarse DAC sets both rings' current, I0 + code x Iu with I0 = 34 Iu and Iu = IREF / 19
-(17.9 uA and 0.53 uA), and a quarter-scale copy feeds the fine DAC, which adds about 0.43 % of
-that current per step to the fast ring only. The benches trim with the calibration's targets, a
+(17.9 uA and 0.53 uA), and a quarter-scale copy feeds the fine DAC, which adds 0.45 to 0.51 % of
+that current per step to the fast ring only (dac bench, ss to ff), with one unit always on so its
+output mirror never cuts off. The benches trim with the calibration's targets, a
 4.90 ns slow period and a fast ring that is 14 LSB shorter, by successive approximation on the
 free-running rings with CAL_DONE low. The calibration logic that will set these codes after
 reset is not built yet.
