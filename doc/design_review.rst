@@ -241,7 +241,8 @@ gives their figures per corner, and ``signoff/pending`` lists every one still op
      - convert measured only code centres, where the offset alone already decides the code.
      - serious
      - convert's intervals sit 0.2 and 0.8 LSB into codes on every tap. The 14-code sweep at
-       quarter-LSB steps is ``make sweep``, recorded with its DNL and INL.
+       quarter-LSB steps is ``make sweep``, recorded with its DNL and INL (doc/sweep.md: peak
+       DNL and INL 0.25 LSB at tt, the sweep's resolution, run on 87419b6).
      - ``convert`` (``convert_tt``, ``convert_corners``); ``make sweep``
    * - 10
      - Rising and falling LSB were 16.6 and 13.3 ps, so alternate code bins differed by 0.22 LSB.

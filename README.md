@@ -70,7 +70,7 @@ so is every project row that an earlier revision met. Two margins are thin: supp
 (signoff/pending) holds every row that is not met or not built, with its reason, and every part
 of the specification not built yet. `make crossings` ran once, on commit 1675727, before the
 fine DAC's last change; its record is doc/crossings.md, with its misses (conversion_time 30.43 ns
-and rearm_margin 3.73 ns at ff, 1.6 V, -40 C). `make sweep` has not been run.
+and rearm_margin 3.73 ns at ff, 1.6 V, -40 C). `make sweep` ran on commit 87419b6 at tt (doc/sweep.md): fourteen codes at quarter-LSB steps, code widths 0.75 to 1.25 LSB, peak DNL and INL 0.25 LSB, the sweep's own resolution.
 
 ### The drawn core
 
