@@ -77,7 +77,7 @@ and rearm_margin 3.73 ns at ff, 1.6 V, -40 C). `make sweep` ran on commit 87419b
 layout/tdc_core.tcl draws the two rings and the seven arbiters as seven mirrored slices, slow
 stage on the left and fast stage on the right, in the folded order 0 6 1 5 2 4 3, with the
 control devices of both stages common-centroid with dummies and the arbiters in two tiers below.
-On commit 43c1a38 of the layout (`make layout layout-drc layout-lvs layout-caps`): 0 errors in
+On commit 6a88aa5 (`make layout layout-drc layout-lvs layout-caps`, 14 s): 0 errors in
 Magic's full rules, netgen "Circuits match uniquely" (553 devices, 295 nets), 279 x 146 um. The
 extracted wiring is 30.3 to 30.6 fF on every tap, slow and fast within 0.05 fF, and the two
 arbiter inputs agree within 0.03 fF in every slice. The schematic assumes 6 fF of wire a tap, so
