@@ -68,9 +68,7 @@ so is every project row that an earlier revision met. Two margins are thin: supp
 (596.4 uA; with a 0.7 um launch skew gate the 480 ps conversions sat on a code edge and read
 600.4 uA, doc/failures/stage.md) and launch_offset_sigma (0.249 LSB). The pending list
 (signoff/pending) holds every row that is not met or not built, with its reason, and every part
-of the specification not built yet. `make crossings` ran once, on commit 1675727, before the
-fine DAC's last change; its record is doc/crossings.md, with its misses (conversion_time 30.43 ns
-and rearm_margin 3.73 ns at ff, 1.6 V, -40 C). `make sweep` ran on commit 87419b6 at tt (doc/sweep.md): fourteen codes at quarter-LSB steps, code widths 0.75 to 1.25 LSB, peak DNL and INL 0.25 LSB, the sweep's own resolution.
+of the specification not built yet. `make crossings` ran on commit 87419b6 (the circuits of c497892); its record is doc/crossings.md, with its misses (rearm_margin 3.74 ns at ff, 1.6 V, -40 C; code_lead 0.92 ns at ss, 2.0 V, 85 C; converting_lsb -1.09 % at ss, 1.6 V, 85 C), while every code stays within 1 LSB and conversion_time within 29.84 ns. `make sweep` ran on commit 87419b6 at tt (doc/sweep.md): fourteen codes at quarter-LSB steps, code widths 0.75 to 1.25 LSB, peak DNL and INL 0.25 LSB, the sweep's own resolution.
 
 ### The drawn core
 
