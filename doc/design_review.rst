@@ -315,3 +315,9 @@ gives their figures per corner, and ``signoff/pending`` lists every one still op
        the codes, the REF and STOP waveforms and the saved nodes into ``bench.inc`` beside them,
        and reads the figures and waveforms back.
      - every converter bench
+   * - 20
+     - Simulated after extraction, the converter with the drawn core fails rows that the
+       schematic meets, and coupled taps pull the two rings together.
+     - serious
+     - Not fixed (README, The drawn core).
+     - ``extracted_benches`` (pending)

@@ -16,7 +16,7 @@ def main():
     date = datetime.date.today().isoformat()
     print(f"# Results of `{command}`\n")
     print(f"Written by tools/record_sim.py from the run of {date} on commit {commit}, on the "
-          "schematic (the drawn core is not simulated), with every failure as the run printed it.\n")
+          "schematic, not the drawn core, with every failure as the run printed it.\n")
     print(table.read_text())
 
 

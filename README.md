@@ -25,9 +25,11 @@ that covers each finding. Design failures met on the way are in doc/failures/.
 Every figure below is from the schematic (xschem leaf cells with the kit's junction
 expressions and estimated wire loads, hand-written SPICE above them, the logic as kit cells)
 in ngspice, from `.ci/run` on a clean clone of commit c497892 (`signoff run -j 6
-signoff/chime_ring.toml`). The core is drawn (`make layout`, see below) but not yet simulated,
-so the extracted column is empty, and no figure comes from a model. Sigma rows are over fixed
-mismatch seeds (40 for stage_pair, 20 for bias_mc, 10 for launch).
+signoff/chime_ring.toml`). The core is drawn (`make layout`, see below). Simulated after
+extraction, the converter fails rows that the schematic meets (see The drawn core), so the
+extracted column is empty and every status below holds for the schematic alone. No figure
+comes from a model. Sigma rows are over fixed mismatch seeds (40 for stage_pair, 20 for
+bias_mc, 10 for launch).
 
 | Row | Limit | tt | ss | ff | Extracted | Status |
 |---|---|---|---|---|---|---|
@@ -79,8 +81,12 @@ On commit 6a88aa5 (`make layout layout-drc layout-lvs layout-caps`, 14 s): 0 err
 Magic's full rules, netgen "Circuits match uniquely" (553 devices, 295 nets), 279 x 146 um. The
 extracted wiring is 30.3 to 30.6 fF on every tap, slow and fast within 0.05 fF, and the two
 arbiter inputs agree within 0.03 fF in every slice. The schematic assumes 6 fF of wire a tap, so
-the drawn core is about 24 fF a tap heavier than the circuit that meets the supply limit; the
-extracted core has not been simulated, and the schematic-to-extracted shift is not measured yet.
+the drawn core is about 24 fF a tap heavier than the circuit that meets the supply limit.
+Simulated after extraction, the converter fails supply_current at tt, conversion_time at tt and
+ss (at ss a 900 ps interval ends in overflow), zero_offset at ss, and the code transfer, whose
+codes at tt read one lap (seven codes) high because the catch lines rise later than the decode
+expects. The drawn wiring couples each slow tap to the fast tap of the same stage, so the two
+rings pull each other and the converting LSB is not the free-running LSB that the trim sets.
 The KLayout deck and antenna checks were not run.
 
 ## Set-up and use

@@ -1,6 +1,6 @@
 # Results of `make crossings`
 
-Written by tools/record_sim.py from the run of 2026-12-23 on commit 87419b6, on the schematic (the drawn core is not simulated), with every failure as the run printed it.
+Written by tools/record_sim.py from the run of 2026-12-23 on commit 87419b6, on the schematic, not the drawn core, with every failure as the run printed it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -5,7 +5,8 @@ all-digital PLL on SKY130. A REF rising edge launches a slow ring of seven curre
 stages near 350 ps, and the next STOP edge launches a fast ring one LSB quicker per stage. The
 code is the number of stages the STOP edge needs to catch up, about 15.9 ps a code over 64 codes (the
 trim's target; one fine code is about 1.3 ps, so it lands within 0.65 ps of it: 15.58, 16.56 and 16.17 ps
-at ss, tt and ff on the schematic, the README's run).
+at ss, tt and ff on the schematic, the README's run). With the drawn core the code width while
+converting is not this free-running LSB (README, The drawn core).
 
 ## Ports
 
@@ -30,8 +31,9 @@ at ss, tt and ff on the schematic, the README's run).
   settled about 1 ns before it. It stays high through the next REF rising edge and falls once
   the launch pair sets EN_S. It then stays low until the next result, so a reader clocked by REF
   sees VALID high with the previous code, and a reader of VALID's rising edge sees every result.
-- A 900 ps interval gives VALID within 30 ns of REF, and the converter is re-armed before
-  the next REF edge at 26 MHz.
+- On the schematic, a 900 ps interval gives VALID within 30 ns of REF, and the converter is
+  re-armed before the next REF edge at 26 MHz. With the drawn core, simulated after extraction,
+  a 900 ps interval misses 30 ns at tt and ends in overflow at ss.
 
 ## Operation
 
@@ -45,9 +47,10 @@ of an LSB, so the launch pair's own zero-interval offset stays within 0.2 LSB at
 slow edge on a matching edge.
 
 STROBE takes its timing from the slow ring itself. A catch on tap k opens a window that passes
-the next rising slow tap four or five stages later, so STROBE lands between slow tap edges
-whatever the arbiter's latency. It captures CATCH, all seven slow tap samples and two Johnson
-counters clocked by slow tap 6. The taps give the slow stage count modulo 14, which picks the
+the next rising slow tap four or five stages later, so STROBE lands between slow tap edges.
+The code is right only while the catch line rises within a few stages of the slow edge that it
+judges; a later catch, as in the drawn core, reads one lap (seven codes) high. STROBE captures
+CATCH, all seven slow tap samples and two Johnson counters clocked by slow tap 6. The taps give the slow stage count modulo 14, which picks the
 counter away from its own edge, and the run of ones in CATCH gives the catch tap.
 
 If EN_F is still low at the slow ring's first tap-4 edge, the STOP is late or missing, and the
@@ -66,8 +69,9 @@ The coarse DAC sets both rings' current, I0 + code x Iu with I0 = 34 Iu and Iu =
 that current per step to the fast ring only (dac bench, ss to ff), with one unit always on so its
 output mirror never cuts off. The benches trim with the calibration's targets, a
 4.90 ns slow period and a fast ring that is 14 LSB shorter, by successive approximation on the
-free-running rings with CAL_DONE low. The calibration logic that will set these codes after
-reset is not built yet.
+free-running rings with CAL_DONE low. The codes hold only at the supply and temperature of the
+trim, so the trim must run again when either moves. The calibration logic that will set these
+codes after reset is not built yet.
 
 ## Characteristics
 

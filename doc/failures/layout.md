@@ -47,7 +47,7 @@ Wiring capacitance of the arbiter inputs, in fF:
 
 Arbiters 0 to 3 sit in the lower tier and have the longer SB and FB posts. The first cut had 149 to 176 fF on the taps and 23.6 fF (SB) against 27.2 fF (FB) in every arbiter.
 
-The KLayout DRC deck, antenna checks and the signoff configuration of the drawn core were not run. No bench has simulated the extracted netlist.
+The KLayout DRC deck, antenna checks and the signoff configuration of the drawn core were not run. No project bench simulates the extracted netlist; simulated after extraction, the converter fails rows that the schematic meets (README, The drawn core).
 
 ## Where the tap capacitance comes from
 

@@ -177,4 +177,4 @@ bench's 480 ps sat at 28.99 LSB, on a code edge, its three conversions read two 
 596.4 uA, and with the fine DAC of the revision before (LSB 16.37 ps at tt, 8/8 units) and the gate 596.6 uA
 (supply bench, tt, scratch copies). The gate is now 0.42 um: 596.4 uA at tt, launch offset -0.13 to -0.17 LSB.
 The supply has under 1 % of margin at tt and moves by about 4 uA with where the mid-scale interval falls against
-a code edge, so the supply needs a real cut before the extracted core, whose taps are heavier, is simulated.
+a code edge, so the supply needs a real cut: the extracted core, whose taps are heavier, misses supply_current (README, The drawn core).
