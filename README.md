@@ -137,3 +137,9 @@ converter benches share one trim per corner within a run (benches/chime.py), whi
 20 minutes of CPU time off the total. The wall time is over the 30-minute aim: the parallel runs
 are capped at six by memory, and the convert bench at ss (twelve conversions) and bias_mc (40
 runs) set the end. A 2-core machine would need about 95 minutes.
+
+`.ci/run` on a clean clone of commit 99ac822, which changes documents only, with an empty
+HOME, gave the same figures and verdict as the run on c497892 but took 72.3 minutes of wall
+time and 395.7 minutes of CPU time (user) on an 8-core machine (Xeon at 2.0 GHz), about twice
+the CPU time of that run for the same circuits and benches; the cause was not looked into.
+At that rate CI is over its 200-minute CPU aim, and a 2-core machine would need over 3 hours.
