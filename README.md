@@ -128,18 +128,13 @@ verdict is SIGNOFF OPEN.
 `make test`. `make signoff` runs as many parallel jobs as both the cores and the memory allow
 (one whole-converter ngspice takes about 3.2 GB), six on this project's 8-core, 24 GB machine.
 
-`.ci/run` on a clean clone of commit c497892, with an empty HOME, took 40.4 minutes of wall
-time and 187.4 minutes of CPU time (user) on the 8-core machine, passed the logic bench and the
-27 pytest cases, and ended in SIGNOFF OPEN with every failure on the pending list. The run
-before it, on 59d6737 (a 0.7 um launch skew gate), took 36.9 minutes and 204.5 minutes of CPU
-time and ended in SIGNOFF FAIL on supply_current (600.4 uA) and on two pending rows it met. The
-converter benches share one trim per corner within a run (benches/chime.py), which took about
-20 minutes of CPU time off the total. The wall time is over the 30-minute aim: the parallel runs
-are capped at six by memory, and the convert bench at ss (twelve conversions) and bias_mc (40
-runs) set the end. A 2-core machine would need about 95 minutes.
-
-`.ci/run` on a clean clone of commit 99ac822, which changes documents only, with an empty
-HOME, gave the same figures and verdict as the run on c497892 but took 72.3 minutes of wall
-time and 395.7 minutes of CPU time (user) on an 8-core machine (Xeon at 2.0 GHz), about twice
-the CPU time of that run for the same circuits and benches; the cause was not looked into.
-At that rate CI is over its 200-minute CPU aim, and a 2-core machine would need over 3 hours.
+`.ci/run` on a clean clone of commit 99ac822, which changes only documents since c497892, with
+an empty HOME, took 72.3 minutes of wall time and 395.7 minutes of CPU time (user) on an 8-core
+machine (Xeon at 2.0 GHz), passed the logic bench and the 27 pytest cases, and ended in SIGNOFF
+OPEN with every failure on the pending list and the same figures as the run on c497892. That
+run, of the same circuits and benches, took 40.4 minutes and 187.4 minutes of CPU time; the
+cause of the doubling was not looked into. At the newer rate CI is over its 200-minute CPU aim
+and a 2-core machine would need over 3 hours (about 95 minutes at the earlier rate). The
+converter benches share one trim per corner within a run (benches/chime.py). The wall time is
+over the 30-minute aim: the parallel runs are capped at six by memory, and the convert bench at
+ss (twelve conversions) and bias_mc (40 runs) set the end.
